@@ -1,0 +1,325 @@
+import importlib.util
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as T
+from .devices import DeviceSpec, generate
+from .netlist import read
+
+DBU = 0.001
+TEXT_DATATYPES = (25,)
+DRAWN_CHECK = (T.ACTIV, T.GATPOLY, T.METAL1)
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+def box(x0, y0, x1, y1):
+    return db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
+
+
+@dataclass
+class Rect:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def cx(self):
+        return round((self.x0 + self.x1) / 2, 4)
+
+    @property
+    def cy(self):
+        return round((self.y0 + self.y1) / 2, 4)
+
+    def moved(self, dx, dy):
+        return Rect(round(self.x0 + dx, 4), round(self.y0 + dy, 4), round(self.x1 + dx, 4), round(self.y1 + dy, 4))
+
+
+@dataclass
+class DeviceView:
+    """Shapes of one generated device, in um, relative to its own origin."""
+    layout: db.Layout
+    cell: db.Cell
+    activ: Rect
+    strips: list  # Metal1 over source and drain, left to right
+    gates: list  # Metal1 over the gate contacts, left to right
+
+
+def read_device(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def rects(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return []
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        return [Rect(p.bbox().left * layout.dbu, p.bbox().bottom * layout.dbu,
+                     p.bbox().right * layout.dbu, p.bbox().top * layout.dbu) for p in region.each()]
+
+    activ = rects(T.ACTIV)
+    if len(activ) != 1:
+        raise LayoutError(f"{path}: expected one Activ region, found {len(activ)}")
+    activ = activ[0]
+    strips, gates = [], []
+    for rect in rects(T.METAL1):
+        (strips if activ.y0 <= rect.cy <= activ.y1 else gates).append(rect)
+    strips.sort(key=lambda r: r.x0)
+    gates.sort(key=lambda r: r.x0)
+    return DeviceView(layout, top, activ, strips, gates)
+
+
+@dataclass
+class Placed:
+    name: str
+    spec: DeviceSpec
+    activ: Rect
+    strips: list
+    gates: list
+    nets: tuple  # nets of the strips, left to right
+
+    @property
+    def left(self):
+        return self.strips[0]
+
+    @property
+    def right(self):
+        return self.strips[-1]
+
+    @property
+    def gate(self):
+        return self.gates[0]
+
+    def strip(self, net):
+        found = [s for s, n in zip(self.strips, self.nets) if n == net]
+        if not found:
+            raise LayoutError(f"{self.name} has no strip on {net}")
+        return found
+
+
+@dataclass
+class CellLayout:
+    name: str
+    sites: int
+    kind: str  # cbspal, static or tap
+    schematic: object
+    device_dir: Path
+    placed: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+
+    ACTIV, CONT, PSD = T.ACTIV, T.CONT, T.PSD
+
+    def __post_init__(self):
+        self.width = round(self.sites * T.SITE_WIDTH, 4)
+        self.height = T.HEIGHT
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(self.name)
+        self.net_shapes = {}
+        self.views = {}
+        self._template()
+
+    # TEMPLATE
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def shape(self, layer, rect_or_box, net=None):
+        shape = rect_or_box if isinstance(rect_or_box, db.Box) else box(*rect_or_box)
+        self.top.shapes(self.layer(layer)).insert(shape)
+        if net is not None and layer == T.METAL1:
+            self.net_shapes.setdefault(net, db.Region()).insert(shape)
+        return shape
+
+    def text(self, layer, name, x, y):
+        self.top.shapes(self.layer(layer)).insert(db.Text(name, db.Trans(um(x), um(y))))
+
+    def _template(self):
+        width, height = self.width, T.HEIGHT
+        self.shape(T.BOUNDARY, (0, 0, width, height))
+        self.shape(T.METAL1, (0, -T.RAIL_HALF, width, T.RAIL_HALF), "VSS")
+        self.shape(T.METAL1, (0, height - T.RAIL_HALF, width, height + T.RAIL_HALF), "VNW")
+        self.text(T.METAL1_TEXT, "VSS", width / 2, 0)
+        self.text(T.METAL1_TEXT, "VNW", width / 2, height)
+        self.pins["VSS"] = (width / 2, 0)
+        self.pins["VNW"] = (width / 2, height)
+        self.shape(T.NWELL, (-T.NWELL_SIDE, T.NWELL_BOTTOM, width + T.NWELL_SIDE, height + T.NWELL_TOP))
+        self.shape(T.THICKGATEOX, (-T.TGO_SIDE, -T.TGO_END, width + T.TGO_SIDE, height + T.TGO_END))
+        if self.kind != "tap":
+            # A band over the whole pMOS row, so that the pSD of neighbouring cells merges with no notch
+            self.shape(T.PSD, (0, T.PSD_BOTTOM, width, T.PSD_TOP))
+            # The cell holds no tie. These labels name the well and the substrate, which the taps join.
+            self.text(T.NWELL_TEXT, "VNW", width / 2, height - 0.1)
+            self.text(T.SUBSTRATE_TEXT, "VSS", width / 2, 0.1)
+        if self.kind == "cbspal":
+            for net, index in T.TRACKS.items():
+                y = T.level(index)
+                self.shape(T.METAL2, (T.TRACK_INSET, y - T.TRACK_WIDTH / 2, width - T.TRACK_INSET, y + T.TRACK_WIDTH / 2))
+                self.text(T.METAL2_TEXT, net, width / 2, y)
+                self.pins[net] = (width / 2, y)
+
+    # DEVICES
+    def place(self, name, x, strips, gate=None, y=None):
+        """Place device `name` with its Activ's left edge at x, strips naming the nets left to right."""
+        if name in self.placed:
+            raise LayoutError(f"{self.name}: {name} is placed twice")
+        device = self.schematic.device(name)
+        gate = gate or ("top" if device.kind == "nmos" else "bottom")
+        spec = DeviceSpec(device.kind, device.finger_w, device.ng, gate)
+        view = self._view(spec)
+        if len(strips) != device.ng + 1:
+            raise LayoutError(f"{self.name}: {name} has {device.ng + 1} strips, the recipe names {len(strips)}")
+        pair = {device.drain, device.source}
+        if set(strips) != pair or any(a == b for a, b in zip(strips, strips[1:])) and len(pair) > 1:
+            raise LayoutError(f"{self.name}: strips {strips} of {name} are not its drain and source {sorted(pair)}")
+        if y is None:
+            y = T.NMOS_TOP - view.activ.y1 + view.activ.y0 if device.kind == "nmos" else T.PMOS_BOTTOM
+        dx = round(x - view.activ.x0, 4)
+        dy = round(y - view.activ.y0, 4)
+        placed = Placed(name, spec, view.activ.moved(dx, dy), [s.moved(dx, dy) for s in view.strips],
+                        [g.moved(dx, dy) for g in view.gates], tuple(strips))
+        self._check_place(placed, view, dx, dy)
+        trans = db.Trans(um(dx), um(dy))
+        for index in view.layout.layer_indexes():
+            info = view.layout.get_info(index)
+            if info.datatype in TEXT_DATATYPES:
+                continue
+            target = self.layout.layer(info.layer, info.datatype)
+            for shape in view.cell.begin_shapes_rec(index):
+                self.top.shapes(target).insert(shape.shape().polygon.transformed(shape.trans()).transformed(trans))
+        for rect, net in zip(placed.strips, strips):
+            self.net_shapes.setdefault(net, db.Region()).insert(box(rect.x0, rect.y0, rect.x1, rect.y1))
+        for rect in placed.gates:
+            self.net_shapes.setdefault(device.gate, db.Region()).insert(box(rect.x0, rect.y0, rect.x1, rect.y1))
+        self.placed[name] = placed
+        return placed
+
+    def _view(self, spec):
+        if spec not in self.views:
+            path = generate([spec], self.device_dir)[spec]
+            self.views[spec] = read_device(path)
+        return self.views[spec]
+
+    def _check_place(self, placed, view, dx, dy):
+        inside = box(0, 0, self.width, T.HEIGHT)
+        for layer in DRAWN_CHECK:
+            index = view.layout.find_layer(*layer)
+            if index is None:
+                continue
+            extent = db.Region(view.cell.begin_shapes_rec(index)).bbox().moved(um(dx), um(dy))
+            if not inside.contains(extent.p1) or not inside.contains(extent.p2):
+                raise LayoutError(f"{self.name}: {placed.name} lies outside the cell")
+        for other in self.placed.values():
+            gap = 0.21  # Act.b
+            if (placed.activ.x0 < other.activ.x1 + gap and other.activ.x0 < placed.activ.x1 + gap
+                    and placed.activ.y0 < other.activ.y1 + gap and other.activ.y0 < placed.activ.y1 + gap):
+                raise LayoutError(f"{self.name}: {placed.name} overlaps {other.name}")
+
+    # WIRING
+    def rect(self, net, x0, y0, x1, y1, layer=T.METAL1):
+        return self.shape(layer, (T.snap(x0), T.snap(y0), T.snap(x1), T.snap(y1)), net)
+
+    def wire(self, net, *points, width=0.2):
+        """Metal1 path through Manhattan points, square ends."""
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise LayoutError(f"{self.name}: wire of {net} is not Manhattan at {(x0, y0)} {(x1, y1)}")
+            self.rect(net, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def via1(self, net, x, y, along="x"):
+        """Via1 with its Metal1 landing, the endcap along x or y."""
+        half = T.VIA1_SIZE / 2
+        wide, narrow = half + T.VIA1_ENCLOSURE, half + T.VIA1_SIDE
+        dx, dy = (wide, narrow) if along == "x" else (narrow, wide)
+        self.shape(T.VIA1, (x - half, y - half, x + half, y + half))
+        self.rect(net, x - dx, y - dy, x + dx, y + dy)
+
+    def track(self, net, x, along="x"):
+        """Via1 from Metal1 up to the clock track of `net`."""
+        if self.kind != "cbspal" or net not in T.TRACKS:
+            raise LayoutError(f"{self.name}: no clock track {net}")
+        self.via1(net, x, T.level(T.TRACKS[net]), along)
+
+    def pin(self, net, column, row):
+        """Signal pin: a Via1 landing on the 0.48 x 0.42 um grid, labelled."""
+        if net not in self.schematic.ports:
+            raise LayoutError(f"{self.name}: {net} is not a port")
+        if self.kind == "cbspal" and row in T.TRACKS.values():
+            raise LayoutError(f"{self.name}: pin {net} on level {row} lies under a clock track")
+        x, y = T.pin_x(column), T.level(row)
+        if not 0 < x < self.width or not 0 < y < T.HEIGHT:
+            raise LayoutError(f"{self.name}: pin {net} lies outside the cell")
+        land = T.VIA1_SIZE / 2 + T.VIA1_ENCLOSURE
+        self.rect(net, x - land, y - land, x + land, y + land)
+        self.text(T.METAL1_TEXT, net, x, y)
+        self.pins[net] = (x, y)
+        return x, y
+
+    # OUTPUT
+    def check(self):
+        missing = sorted(set(self.schematic.devices) - set(self.placed))
+        if missing:
+            raise LayoutError(f"{self.name}: devices not placed: {', '.join(missing)}")
+        missing = sorted(set(self.schematic.ports) - set(self.pins))
+        if missing:
+            raise LayoutError(f"{self.name}: ports without a pin: {', '.join(missing)}")
+        nets = sorted(self.net_shapes)
+        merged = {net: self.net_shapes[net].merged() for net in nets}
+        for i, first in enumerate(nets):
+            for second in nets[i + 1:]:
+                if not merged[first].interacting(merged[second]).is_empty():
+                    raise LayoutError(f"{self.name}: Metal1 of {first} touches {second}")
+
+    def write(self, path):
+        self.check()
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if info.datatype == 0 and (info.layer, info.datatype) not in (T.BOUNDARY,):
+                region = db.Region(self.top.shapes(index)).merged()
+                self.top.shapes(index).clear()
+                self.top.shapes(index).insert(region)
+        self._pin_shapes()
+        temp = path.with_name(f".{os.getpid()}.{path.name}")
+        self.layout.write(str(temp))
+        temp.replace(path)
+        return path
+
+    def _pin_shapes(self):
+        for net, (x, y) in self.pins.items():
+            layer, pin_layer = (T.METAL2, T.METAL2_PIN) if net in T.TRACKS and self.kind == "cbspal" else (T.METAL1, T.METAL1_PIN)
+            point = db.Point(um(x), um(y))
+            for polygon in db.Region(self.top.shapes(self.layer(layer))).each():
+                if polygon.inside(point):
+                    self.top.shapes(self.layer(pin_layer)).insert(polygon)
+
+
+def load_recipe(cell_dir):
+    path = Path(cell_dir) / "layout.py"
+    spec = importlib.util.spec_from_file_location(f"recipe_{Path(cell_dir).name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def build(cell, cells_dir="cells", out_dir="build/gds", device_dir="build/devices"):
+    cell_dir = Path(cells_dir) / cell
+    if not cell_dir.is_dir():
+        raise LayoutError(f"unknown cell {cell}")
+    recipe = load_recipe(cell_dir)
+    schematic = read(cell_dir / f"{cell}.spice", cell)
+    layout = CellLayout(cell, recipe.SITES, recipe.KIND, schematic, Path(device_dir))
+    recipe.draw(layout)
+    return layout.write(Path(out_dir) / f"{cell}.gds")

@@ -1,0 +1,141 @@
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as T
+from .netlist import read
+
+SITE = "cbspal_site"
+POWER = {"VNW": "POWER", "VSS": "GROUND"}
+CLOCKS = ("PC1", "PC3", "DIS")
+LAYERS = {T.METAL1_TEXT: (T.METAL1, "Metal1"), T.METAL2_TEXT: (T.METAL2, "Metal2")}
+
+
+class LefError(ValueError):
+    pass
+
+
+def number(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def rectangles(region, dbu):
+    rects = []
+    for polygon in region.merged().each():
+        for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = part.bbox()
+            rects.append((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))
+    return sorted(rects)
+
+
+def pin_use(net):
+    if net in POWER:
+        return "INOUT", POWER[net]
+    if net in CLOCKS:
+        return "INPUT", "CLOCK"
+    if net.startswith("Y"):
+        return "OUTPUT", "SIGNAL"
+    return "INPUT", "SIGNAL"
+
+
+def macro(gds, schematic, kind):
+    """LEF MACRO text of one cell: pins from its labels, every other metal as OBS."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(schematic.name)
+    if top is None:
+        raise LefError(f"{gds}: no cell {schematic.name}")
+    dbu = layout.dbu
+    boundary = layout.find_layer(*T.BOUNDARY)
+    if boundary is None or top.shapes(boundary).is_empty():
+        raise LefError(f"{gds}: no prBoundary")
+    size = db.Region(top.shapes(boundary)).bbox()
+
+    metal = {}
+    for spec, name in LAYERS.values():
+        index = layout.find_layer(*spec)
+        metal[name] = db.Region(top.shapes(index)).merged() if index is not None else db.Region()
+
+    pins = {}
+    for text_spec, (spec, name) in LAYERS.items():
+        index = layout.find_layer(*text_spec)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            net = shape.text_string
+            if net not in schematic.ports:
+                raise LefError(f"{schematic.name}: label {net} is not a port")
+            if net in pins:
+                raise LefError(f"{schematic.name}: port {net} is labelled twice")
+            point = shape.text_pos
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            under = metal[name].interacting(probe)
+            if under.is_empty():
+                raise LefError(f"{schematic.name}: label {net} is not on {name}")
+            pins[net] = (name, under)
+    missing = [port for port in schematic.ports if port not in pins]
+    if missing:
+        raise LefError(f"{schematic.name}: ports without a label: {', '.join(missing)}")
+    names = sorted(pins)
+    for i, first in enumerate(names):
+        for second in names[i + 1:]:
+            if pins[first][0] == pins[second][0] and not (pins[first][1] & pins[second][1]).is_empty():
+                raise LefError(f"{schematic.name}: pins {first} and {second} share metal")
+
+    width, height = size.width() * dbu, size.height() * dbu
+    lines = [f"MACRO {schematic.name}",
+             "  CLASS CORE WELLTAP ;" if kind == "tap" else "  CLASS CORE ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {schematic.name} 0 0 ;",
+             f"  SIZE {number(width)} BY {number(height)} ;",
+             "  SYMMETRY X Y ;",
+             f"  SITE {SITE} ;"]
+    for net in schematic.ports:
+        name, region = pins[net]
+        direction, use = pin_use(net)
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if net in POWER:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", f"      LAYER {name} ;"]
+        lines += [f"        RECT {' '.join(number(v) for v in r)} ;" for r in rectangles(region, dbu)]
+        lines += ["    END", f"  END {net}"]
+    obstruction = []
+    for name, region in metal.items():
+        rest = region.dup()
+        for pin_name, pin_region in pins.values():
+            if pin_name == name:
+                rest -= pin_region
+        rects = rectangles(rest, dbu)
+        if rects:
+            obstruction += [f"    LAYER {name} ;"] + [f"      RECT {' '.join(number(v) for v in r)} ;" for r in rects]
+    if obstruction:
+        lines += ["  OBS"] + obstruction + ["  END"]
+    lines.append(f"END {schematic.name}")
+    return "\n".join(lines) + "\n"
+
+
+def library(cells, gds_dir="build/gds", cells_dir="cells"):
+    from .layout import load_recipe
+    text = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+            f"SITE {SITE}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+            f"  SIZE {number(T.SITE_WIDTH)} BY {number(T.HEIGHT)} ;", f"END {SITE}", ""]
+    for cell in sorted(cells):
+        schematic = read(Path(cells_dir) / cell / f"{cell}.spice", cell)
+        kind = load_recipe(Path(cells_dir) / cell).KIND
+        text += [macro(Path(gds_dir) / f"{cell}.gds", schematic, kind)]
+    text.append("END LIBRARY")
+    return "\n".join(text) + "\n"
+
+
+def write(cells, path="build/lef/cbspal_hv.lef", **dirs):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    content = library(cells, **dirs)
+    temp = path.with_name(f".{os.getpid()}.{path.name}")
+    temp.write_text(content)
+    temp.replace(path)
+    return path
