@@ -53,9 +53,10 @@ def magic_tcl(specs, out_dir, kit=KIT):
     """Tcl for magic -dnull that draws each device with the kit's generator and writes it as GDS."""
     if kit != KIT:
         raise DeviceError(f"kit {kit!r} is not supported, only {KIT}")
+    for spec in specs:
+        spec.check()
     lines = ["# written by besize.devices", ""]
     for spec in sorted(set(specs), key=lambda s: s.cell):
-        spec.check()
         topc, botc = (1, 0) if spec.gate == "top" else (0, 1)
         params = (f"w {spec.w:.2f} l {spec.l:.2f} nf {spec.nf} m 1 topc {topc} botc {botc} "
                   f"viasrc 0 viadrn 0 viagate 0 conn_gates {1 if spec.nf > 1 else 0} guard 0")

@@ -268,18 +268,18 @@ class CellLayout:
 
     # OUTPUT
     def check(self):
-        missing = sorted(set(self.schematic.devices) - set(self.placed))
-        if missing:
-            raise LayoutError(f"{self.name}: devices not placed: {', '.join(missing)}")
-        missing = sorted(set(self.schematic.ports) - set(self.pins))
-        if missing:
-            raise LayoutError(f"{self.name}: ports without a pin: {', '.join(missing)}")
         nets = sorted(self.net_shapes)
         merged = {net: self.net_shapes[net].merged() for net in nets}
         for i, first in enumerate(nets):
             for second in nets[i + 1:]:
                 if not merged[first].interacting(merged[second]).is_empty():
                     raise LayoutError(f"{self.name}: Metal1 of {first} touches {second}")
+        missing = sorted(set(self.schematic.devices) - set(self.placed))
+        if missing:
+            raise LayoutError(f"{self.name}: devices not placed: {', '.join(missing)}")
+        missing = sorted(set(self.schematic.ports) - set(self.pins))
+        if missing:
+            raise LayoutError(f"{self.name}: ports without a pin: {', '.join(missing)}")
 
     def write(self, path):
         self.check()

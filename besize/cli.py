@@ -1,0 +1,56 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import lef
+from .devices import DeviceError
+from .layout import LayoutError, build
+from .netlist import NetlistError
+
+CELLS_DIR = Path("cells")
+
+
+def all_cells():
+    return sorted(path.parent.name for path in CELLS_DIR.glob("*/layout.py"))
+
+
+def chosen(names):
+    known = all_cells()
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise SystemExit(f"besize: unknown cell {unknown[0]}")
+    return names or known
+
+
+def draw(args):
+    for cell in chosen(args.cells):
+        path = build(cell, device_dir=Path("build/run") / cell / "devices")
+        print(f"drew {path}")
+
+
+def write_lef(args):
+    print(f"wrote {lef.write(chosen(args.cells), args.out)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="besize", description="Draw and characterise the cbspal_hv cells.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("draw", help="draw cells from their schematics into build/gds")
+    command.add_argument("cells", nargs="*")
+    command.set_defaults(run=draw)
+    command = commands.add_parser("lef", help="write the library LEF from the drawn cells")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--out", default="build/lef/cbspal_hv.lef")
+    command.set_defaults(run=write_lef)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except SystemExit as error:
+        if isinstance(error.code, str):
+            print(error.code, file=sys.stderr)
+            return 2
+        raise
+    except (DeviceError, LayoutError, NetlistError, lef.LefError, OSError) as error:
+        print(f"besize: {error}", file=sys.stderr)
+        return 1
+    return 0
