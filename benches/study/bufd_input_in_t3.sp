@@ -61,10 +61,10 @@ meas tran ec integ pc from=80n to=160n
 meas tran er integ pr from=80n to=160n
 
 * OUTPUT STATE
-meas tran yc_hold find v(yc) at=120n
-meas tran ync_hold find v(ync) at=120n
-meas tran yc_recover find v(yc) at=150n
-meas tran ync_recover find v(ync) at=150n
+meas tran yc_t3 find v(yc) at=130n
+meas tran ync_t3 find v(ync) at=130n
+meas tran yc_end find v(yc) at=160n
+meas tran ync_end find v(ync) at=160n
 meas tran ipc1c_peak max i(vpc1c) from=140n to=160n
 meas tran ipc1r_peak max i(vpc1r) from=140n to=160n
 
@@ -76,10 +76,10 @@ let ipc1r_ua = ipc1r_peak*1e6
 echo "result case3_static_fJ = $&es_fj"
 echo "result case3_change_in_t3_fJ = $&ec_fj"
 echo "result case3_return_to_zero_fJ = $&er_fj"
-echo "result case3_change_Y_at_60ns_V = $&yc_hold"
-echo "result case3_change_Y_N_at_60ns_V = $&ync_hold"
-echo "result case3_change_Y_at_70ns_V = $&yc_recover"
-echo "result case3_change_Y_N_at_70ns_V = $&ync_recover"
+echo "result case3_change_Y_mid_T3_V = $&yc_t3"
+echo "result case3_change_Y_N_mid_T3_V = $&ync_t3"
+echo "result case3_change_Y_end_T4_V = $&yc_end"
+echo "result case3_change_Y_N_end_T4_V = $&ync_end"
 echo "result case3_change_PC1_peak_T4_uA = $&ipc1c_ua"
 echo "result case3_return_to_zero_PC1_peak_T4_uA = $&ipc1r_ua"
 .endc

@@ -1,0 +1,58 @@
+# cbspal_hv
+
+A cell library on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos) for a power-analysis-resistant add-round datapath in an always-on 3.3 V domain. Its logic cells are charge balancing symmetric pre-resolve adiabatic logic (CBSPAL) gates, differential and power-clocked, with static cells around them on the same rails. The Python package besize draws each cell from its schematic, writes the views and, in later steps, sizes the CBSPAL cells for the least area that meets the energy, balance and timing limits.
+
+## Cells
+
+| cell | function | state |
+| --- | --- | --- |
+| cbspal_bufd | Y = A, dual rail | drawn, DRC, LVS and abutment clean |
+| hv_inv_x1 | Y = !A, static | drawn, DRC, LVS and abutment clean |
+| tap | NWell tie to VNW, substrate tie to VSS | drawn, DRC, LVS and abutment clean |
+| cbspal_and2d, cbspal_xor2d | Y = A & B, Y = A ^ B | not drawn |
+
+The row template is described in doc/template.md. Everything not built yet, and every figure not met yet, is listed in signoff/pending.
+
+## Set-up
+
+The flow needs these tools on PATH, as they are on the project's machines: Magic 8.3.573 or newer, KLayout, ngspice, Python 3.11 and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `make setup` makes a virtual environment in build/venv and installs besize with numpy, scipy and klayout from PyPI. Both commands below run it first.
+
+`signoff` is the project's sign-off command and is needed to check the library. A run is signed off only when the last line it prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+
+## Commands
+
+| command | does |
+| --- | --- |
+| `make lib` | draws every cell into build/gds and writes build/lef/cbspal_hv.lef |
+| `make check` | runs the unit tests, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
+
+`besize draw [CELL ...]` and `besize lef [CELL ...]` are the steps behind `make lib`. The committed LEF in lib/lef must equal the one just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef.
+
+CI runs .ci/run, which checks that the tools are present and then runs `make lib` and `make check`.
+
+## Stage times
+
+Measured from a clean clone of commit 165947a on 2026-12-19, with an empty pip cache. The two-core column ran every stage under `taskset -c 0,1`. The whole of .ci/run took 42 s on all cores in a separate clean clone of the same commit.
+
+| stage | 8 cores | 2 cores |
+| --- | --- | --- |
+| setup (venv and PyPI packages) | 22.8 s | 20.8 s |
+| draw all cells and write the LEF | 3.7 s | 3.2 s |
+| unit tests | 5.3 s | 4.7 s |
+| signoff run, extraction included | 9.6 s | 20.5 s |
+| characterise tt and ss | not built | not built |
+| route addround4 | not built | not built |
+| planted faults | none yet | none yet |
+
+## Layout of the repository
+
+| path | holds |
+| --- | --- |
+| cells/CELL/CELL.spice | schematic, the one source of device sizes |
+| cells/CELL/layout.py | placement and wiring recipe |
+| besize/ | device generator (Magic Tcl), placer, LEF writer, command line |
+| lib/lef/ | committed LEF of the library |
+| signoff/ | signoff configuration, the locked limits and the pending list |
+| benches/study/ | decks of one-off studies |
+| doc/ | template, design review, studies |
+| tests/ | unit tests, with their inputs in tests/cases |
