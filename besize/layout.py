@@ -12,6 +12,7 @@ from .netlist import read
 DBU = 0.001
 TEXT_DATATYPES = (25,)
 DRAWN_CHECK = (T.ACTIV, T.GATPOLY, T.METAL1)
+KINDS = ("cbspal", "static", "tap")
 
 
 class LayoutError(ValueError):
@@ -121,6 +122,8 @@ class CellLayout:
     ACTIV, CONT, PSD = T.ACTIV, T.CONT, T.PSD
 
     def __post_init__(self):
+        if self.kind not in KINDS:
+            raise LayoutError(f"{self.name}: kind {self.kind!r} is none of {', '.join(KINDS)}")
         self.width = round(self.sites * T.SITE_WIDTH, 4)
         self.height = T.HEIGHT
         self.layout = db.Layout()
@@ -169,7 +172,7 @@ class CellLayout:
                 self.pins[net] = (width / 2, y)
 
     # DEVICES
-    def place(self, name, x, strips, gate=None, y=None):
+    def place(self, name, x, strips, gate=None):
         """Place device `name` with its Activ's left edge at x, strips naming the nets left to right."""
         if name in self.placed:
             raise LayoutError(f"{self.name}: {name} is placed twice")
@@ -182,8 +185,7 @@ class CellLayout:
         pair = {device.drain, device.source}
         if set(strips) != pair or any(a == b for a, b in zip(strips, strips[1:])) and len(pair) > 1:
             raise LayoutError(f"{self.name}: strips {strips} of {name} are not its drain and source {sorted(pair)}")
-        if y is None:
-            y = T.NMOS_TOP - view.activ.y1 + view.activ.y0 if device.kind == "nmos" else T.PMOS_BOTTOM
+        y = T.NMOS_TOP - view.activ.y1 + view.activ.y0 if device.kind == "nmos" else T.PMOS_BOTTOM
         dx = round(x - view.activ.x0, 4)
         dy = round(y - view.activ.y0, 4)
         placed = Placed(name, spec, view.activ.moved(dx, dy), [s.moved(dx, dy) for s in view.strips],
@@ -287,7 +289,7 @@ class CellLayout:
         path.parent.mkdir(parents=True, exist_ok=True)
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
-            if info.datatype == 0 and (info.layer, info.datatype) not in (T.BOUNDARY,):
+            if info.datatype == 0:
                 region = db.Region(self.top.shapes(index)).merged()
                 self.top.shapes(index).clear()
                 self.top.shapes(index).insert(region)

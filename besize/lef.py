@@ -42,6 +42,8 @@ def pin_use(net):
 
 def macro(gds, schematic, kind):
     """LEF MACRO text of one cell: pins from its labels, every other metal as OBS."""
+    if not Path(gds).is_file():
+        raise LefError(f"missing layout {gds}")
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell(schematic.name)

@@ -89,3 +89,18 @@ def test_unplaced_device_and_missing_pin_fail(cell):
     layout.place("XN1", 0.15, ("VSS", "Y"))
     with pytest.raises(LayoutError, match="not placed: XN2, XP"):
         layout.check()
+
+
+def test_unknown_kind_is_refused(cell):
+    with pytest.raises(LayoutError, match="kind 'dynamic'"):
+        cell(kind="dynamic")
+
+
+def test_port_without_a_pin_fails(cell):
+    layout = cell()
+    for name, x in (("XN1", 0.15), ("XN2", 1.6)):
+        layout.place(name, x, ("VSS", "Y"))
+    layout.place("XP", 0.15, ("VNW", "Y"))
+    layout.pin("A", 1, 2)
+    with pytest.raises(LayoutError, match="without a pin: B, Y"):
+        layout.check()
