@@ -32,14 +32,14 @@ CI runs .ci/run, which checks that the tools are present and then runs `make lib
 
 ## Stage times
 
-Measured from a clean clone of commit 165947a on 2026-12-19, with an empty pip cache. The two-core column ran every stage under `taskset -c 0,1`. The whole of .ci/run took 42 s on all cores in a separate clean clone of the same commit.
+Measured from clean clones of commit 7837255 on 2026-12-19, with an empty pip cache. The two-core column ran every stage under `taskset -c 0,1`. The whole of .ci/run, in separate clean clones of the same commit, took 40 s on all cores and 47 s on two.
 
 | stage | 8 cores | 2 cores |
 | --- | --- | --- |
-| setup (venv and PyPI packages) | 22.8 s | 20.8 s |
-| draw all cells and write the LEF | 3.7 s | 3.2 s |
-| unit tests | 5.3 s | 4.7 s |
-| signoff run, extraction included | 9.6 s | 20.5 s |
+| setup (venv and PyPI packages) | 21.8 s | 21.5 s |
+| draw all cells and write the LEF | 3.6 s | 3.3 s |
+| unit tests | 6.0 s | 5.4 s |
+| signoff run, extraction included | 10.1 s | 15.6 s |
 | characterise tt and ss | not built | not built |
 | route addround4 | not built | not built |
 | planted faults | none yet | none yet |
