@@ -119,8 +119,6 @@ class CellLayout:
     placed: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
 
-    ACTIV, CONT, PSD = T.ACTIV, T.CONT, T.PSD
-
     def __post_init__(self):
         if self.kind not in KINDS:
             raise LayoutError(f"{self.name}: kind {self.kind!r} is none of {', '.join(KINDS)}")

@@ -1,3 +1,5 @@
+from besize import template as T
+
 KIND = "cbspal"
 SITES = 16
 
@@ -29,13 +31,13 @@ def draw(cell):
     bridge("Y_N", n2.right, m6yn.left)
 
     # F across the channel
-    level6 = 2.52
+    level6 = T.level(6)
     cell.rect("F", n1.right.x0, n1.right.y1 - 0.1, n1.right.x1, level6 + 0.1)
     cell.rect("F", n2.left.x0, n2.left.y1 - 0.1, n2.left.x1, level6 + 0.1)
     cell.wire("F", (n1.right.cx, level6), (n2.left.cx, level6))
 
     # Y up to the latch and across to the gate of XM2
-    level7 = 2.94
+    level7 = T.level(7)
     cell.rect("Y", n1.left.x0, n1.left.y1 - 0.1, n1.left.x1, m1.left.y0 + 0.1)
     cell.wire("Y", (n1.left.cx, level7), (m2.gate.cx, level7))
 
