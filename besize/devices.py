@@ -26,6 +26,7 @@ class DeviceSpec:
     w: float  # width of one finger, um
     nf: int = 1
     gate: str = "top"  # side of the gate contacts
+    split: bool = False  # each finger keeps its own gate, so the fingers form a series chain
 
     @property
     def l(self):
@@ -34,7 +35,8 @@ class DeviceSpec:
     @property
     def cell(self):
         width = f"{self.w:.2f}".replace(".", "p")
-        return f"{GENERATOR[self.kind]}_w{width}_nf{self.nf}_{self.gate}"
+        chain = "_split" if self.split else ""
+        return f"{GENERATOR[self.kind]}_w{width}_nf{self.nf}_{self.gate}{chain}"
 
     def check(self):
         if self.kind not in GENERATOR:
@@ -59,7 +61,7 @@ def magic_tcl(specs, out_dir, kit=KIT):
     for spec in sorted(set(specs), key=lambda s: s.cell):
         topc, botc = (1, 0) if spec.gate == "top" else (0, 1)
         params = (f"w {spec.w:.2f} l {spec.l:.2f} nf {spec.nf} m 1 topc {topc} botc {botc} "
-                  f"viasrc 0 viadrn 0 viagate 0 conn_gates {1 if spec.nf > 1 else 0} guard 0")
+                  f"viasrc 0 viadrn 0 viagate 0 conn_gates {1 if spec.nf > 1 and not spec.split else 0} guard 0")
         lines += [
             f"cellname create {spec.cell}",
             f"load {spec.cell}",

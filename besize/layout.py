@@ -127,7 +127,7 @@ class CellLayout:
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(self.name)
-        self.net_shapes = {}
+        self.net_shapes = {T.METAL1: {}, T.METAL2: {}}
         self.views = {}
         self._template()
 
@@ -138,8 +138,8 @@ class CellLayout:
     def shape(self, layer, rect_or_box, net=None):
         shape = rect_or_box if isinstance(rect_or_box, db.Box) else box(*rect_or_box)
         self.top.shapes(self.layer(layer)).insert(shape)
-        if net is not None and layer == T.METAL1:
-            self.net_shapes.setdefault(net, db.Region()).insert(shape)
+        if net is not None and layer in self.net_shapes:
+            self.net_shapes[layer].setdefault(net, db.Region()).insert(shape)
         return shape
 
     def text(self, layer, name, x, y):
@@ -165,29 +165,51 @@ class CellLayout:
         if self.kind == "cbspal":
             for net, index in T.TRACKS.items():
                 y = T.level(index)
-                self.shape(T.METAL2, (T.TRACK_INSET, y - T.TRACK_WIDTH / 2, width - T.TRACK_INSET, y + T.TRACK_WIDTH / 2))
+                # Edge to edge, so that abutted cells of one stage join their tracks
+                self.shape(T.METAL2, (0, y - T.TRACK_WIDTH / 2, width, y + T.TRACK_WIDTH / 2), net)
                 self.text(T.METAL2_TEXT, net, width / 2, y)
                 self.pins[net] = (width / 2, y)
 
     # DEVICES
     def place(self, name, x, strips, gate=None):
         """Place device `name` with its Activ's left edge at x, strips naming the nets left to right."""
-        if name in self.placed:
-            raise LayoutError(f"{self.name}: {name} is placed twice")
         device = self.schematic.device(name)
-        gate = gate or ("top" if device.kind == "nmos" else "bottom")
-        spec = DeviceSpec(device.kind, device.finger_w, device.ng, gate)
-        view = self._view(spec)
         if len(strips) != device.ng + 1:
             raise LayoutError(f"{self.name}: {name} has {device.ng + 1} strips, the recipe names {len(strips)}")
         pair = {device.drain, device.source}
         if set(strips) != pair or any(a == b for a, b in zip(strips, strips[1:])) and len(pair) > 1:
             raise LayoutError(f"{self.name}: strips {strips} of {name} are not its drain and source {sorted(pair)}")
-        y = T.NMOS_TOP - view.activ.y1 + view.activ.y0 if device.kind == "nmos" else T.PMOS_BOTTOM
+        gate = gate or ("top" if device.kind == "nmos" else "bottom")
+        spec = DeviceSpec(device.kind, device.finger_w, device.ng, gate)
+        return self._put([name], spec, x, strips, [device.gate] * device.ng)
+
+    def chain(self, names, x, strips, gate="top"):
+        """Place single-finger devices in series on one Activ, sharing each diffusion between neighbours."""
+        devices = [self.schematic.device(name) for name in names]
+        if len(strips) != len(names) + 1:
+            raise LayoutError(f"{self.name}: a chain of {len(names)} devices has {len(names) + 1} strips, the recipe names {len(strips)}")
+        for device, left, right in zip(devices, strips, strips[1:]):
+            if device.ng != 1:
+                raise LayoutError(f"{self.name}: {device.name} has {device.ng} fingers, a chain takes one each")
+            if {device.drain, device.source} != {left, right}:
+                raise LayoutError(f"{self.name}: {device.name} does not join {left} and {right}")
+        if len({(d.kind, d.w) for d in devices}) != 1:
+            raise LayoutError(f"{self.name}: devices of a chain differ in kind or width: {', '.join(names)}")
+        spec = DeviceSpec(devices[0].kind, devices[0].w, len(devices), gate, split=len(devices) > 1)
+        return self._put(names, spec, x, strips, [d.gate for d in devices])
+
+    def _put(self, names, spec, x, strips, gate_nets):
+        for index, name in enumerate(names):
+            if name in self.placed or name in names[:index]:
+                raise LayoutError(f"{self.name}: {name} is placed twice")
+        view = self._view(spec)
+        y = T.NMOS_TOP - view.activ.y1 + view.activ.y0 if spec.kind == "nmos" else T.PMOS_BOTTOM
         dx = round(x - view.activ.x0, 4)
         dy = round(y - view.activ.y0, 4)
-        placed = Placed(name, spec, view.activ.moved(dx, dy), [s.moved(dx, dy) for s in view.strips],
+        placed = Placed("/".join(names), spec, view.activ.moved(dx, dy), [s.moved(dx, dy) for s in view.strips],
                         [g.moved(dx, dy) for g in view.gates], tuple(strips))
+        if len(placed.gates) not in (1, len(gate_nets)):
+            raise LayoutError(f"{self.name}: {placed.name} has {len(placed.gates)} gate contacts for {len(gate_nets)} gates")
         self._check_place(placed, view, dx, dy)
         trans = db.Trans(um(dx), um(dy))
         for index in view.layout.layer_indexes():
@@ -197,11 +219,13 @@ class CellLayout:
             target = self.layout.layer(info.layer, info.datatype)
             for shape in view.cell.begin_shapes_rec(index):
                 self.top.shapes(target).insert(shape.shape().polygon.transformed(shape.trans()).transformed(trans))
+        metal1 = self.net_shapes[T.METAL1]
         for rect, net in zip(placed.strips, strips):
-            self.net_shapes.setdefault(net, db.Region()).insert(box(rect.x0, rect.y0, rect.x1, rect.y1))
-        for rect in placed.gates:
-            self.net_shapes.setdefault(device.gate, db.Region()).insert(box(rect.x0, rect.y0, rect.x1, rect.y1))
-        self.placed[name] = placed
+            metal1.setdefault(net, db.Region()).insert(box(rect.x0, rect.y0, rect.x1, rect.y1))
+        for rect, net in zip(placed.gates, gate_nets):
+            metal1.setdefault(net, db.Region()).insert(box(rect.x0, rect.y0, rect.x1, rect.y1))
+        for name in names:
+            self.placed[name] = placed
         return placed
 
     def _view(self, spec):
@@ -219,7 +243,7 @@ class CellLayout:
             extent = db.Region(view.cell.begin_shapes_rec(index)).bbox().moved(um(dx), um(dy))
             if not inside.contains(extent.p1) or not inside.contains(extent.p2):
                 raise LayoutError(f"{self.name}: {placed.name} lies outside the cell")
-        for other in self.placed.values():
+        for other in {id(p): p for p in self.placed.values()}.values():
             gap = 0.21  # Act.b
             if (placed.activ.x0 < other.activ.x1 + gap and other.activ.x0 < placed.activ.x1 + gap
                     and placed.activ.y0 < other.activ.y1 + gap and other.activ.y0 < placed.activ.y1 + gap):
@@ -245,6 +269,16 @@ class CellLayout:
         self.shape(T.VIA1, (x - half, y - half, x + half, y + half))
         self.rect(net, x - dx, y - dy, x + dx, y + dy)
 
+    def strap(self, net, row, *xs):
+        """Horizontal Metal2 on level `row` with a Via1 down to Metal1 at each x."""
+        if self.kind == "cbspal" and row in T.TRACKS.values():
+            raise LayoutError(f"{self.name}: Metal2 of {net} on level {row} would short a clock track")
+        y = T.level(row)
+        end = T.VIA1_SIZE / 2 + T.METAL2_ENDCAP
+        self.rect(net, min(xs) - end, y - T.TRACK_WIDTH / 2, max(xs) + end, y + T.TRACK_WIDTH / 2, T.METAL2)
+        for x in xs:
+            self.via1(net, x, y)
+
     def track(self, net, x, along="x"):
         """Via1 from Metal1 up to the clock track of `net`."""
         if self.kind != "cbspal" or net not in T.TRACKS:
@@ -268,12 +302,13 @@ class CellLayout:
 
     # OUTPUT
     def check(self):
-        nets = sorted(self.net_shapes)
-        merged = {net: self.net_shapes[net].merged() for net in nets}
-        for i, first in enumerate(nets):
-            for second in nets[i + 1:]:
-                if not merged[first].interacting(merged[second]).is_empty():
-                    raise LayoutError(f"{self.name}: Metal1 of {first} touches {second}")
+        for layer, metal in ((T.METAL1, "Metal1"), (T.METAL2, "Metal2")):
+            nets = sorted(self.net_shapes[layer])
+            merged = {net: self.net_shapes[layer][net].merged() for net in nets}
+            for i, first in enumerate(nets):
+                for second in nets[i + 1:]:
+                    if not merged[first].interacting(merged[second]).is_empty():
+                        raise LayoutError(f"{self.name}: {metal} of {first} touches {second}")
         missing = sorted(set(self.schematic.devices) - set(self.placed))
         if missing:
             raise LayoutError(f"{self.name}: devices not placed: {', '.join(missing)}")

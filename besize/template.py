@@ -18,7 +18,6 @@ TGO_SIDE = 0.27  # TGO.a around the tap's ties
 TGO_END = 0.42
 
 TRACK_WIDTH = 0.20
-TRACK_INSET = 0.105  # half of M2.b, so abutted tracks stay apart
 TRACKS = {"PC3": 5, "DIS": 6, "PC1": 9}  # Metal2 clock tracks, by level of the 0.42 um grid
 
 PSD_BOTTOM = 2.76  # pSD.i1 below PMOS_BOTTOM
@@ -49,6 +48,7 @@ BOUNDARY = (189, 4)
 VIA1_SIZE = 0.19
 VIA1_ENCLOSURE = 0.05  # V1.c1, endcap
 VIA1_SIDE = 0.01  # V1.c
+METAL2_ENDCAP = 0.05  # M2.c1, Metal2 past a Via1 at the end of a strap
 
 
 def level(index):

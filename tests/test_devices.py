@@ -49,3 +49,21 @@ def test_gate_side_and_fingers():
 def test_each_device_is_drawn_once():
     text = magic_tcl([DeviceSpec("nmos", 1.0), DeviceSpec("nmos", 1.0)], "/out")
     assert text.count("cellname create") == 1
+
+
+def test_split_fingers_keep_their_gates():
+    split = DeviceSpec("nmos", 0.5, 4, split=True)
+    assert split.cell.endswith("_split")
+    text = magic_tcl([split], "/out")
+    assert "nf 4" in text and "conn_gates 0" in text
+    assert "conn_gates 1" in magic_tcl([DeviceSpec("nmos", 0.5, 2)], "/out")
+
+
+def test_split_and_joined_fingers_are_two_cells():
+    split, joined = DeviceSpec("nmos", 0.5, 2, split=True), DeviceSpec("nmos", 0.5, 2)
+    assert split.cell != joined.cell
+    text = magic_tcl([split, joined], "/out")
+    assert text.count("cellname create") == 2
+    for spec in (split, joined):
+        assert f"cellname create {spec.cell}\n" in text
+        assert f"gds write {{/out/{spec.cell}.gds}}" in text

@@ -1,16 +1,31 @@
 import pytest
 
 from besize import template as T
-from besize.layout import CellLayout, LayoutError
-from besize.netlist import read
+from besize.layout import CellLayout, LayoutError, box
+from besize.netlist import Subckt, read
 
 
 @pytest.fixture
 def cell(cases, tmp_path):
-    def make(sites=8, kind="cbspal"):
-        schematic = read(cases / "layout" / "pair.spice", "pair")
-        return CellLayout("pair", sites, kind, schematic, tmp_path / "devices")
+    def make(sites=8, kind="cbspal", name="pair"):
+        schematic = read(cases / "layout" / f"{name}.spice", name)
+        return CellLayout(name, sites, kind, schematic, tmp_path / "devices")
     return make
+
+
+@pytest.fixture
+def bare(tmp_path):
+    def make(kind="cbspal"):
+        return CellLayout("bare", 8, kind, Subckt("bare", []), tmp_path / "devices")
+    return make
+
+
+def boxes(layout, layer):
+    return [shape.box for shape in layout.top.shapes(layout.layer(layer)).each()]
+
+
+def series(layout, x):
+    return layout.chain(["XN1A", "XN1B"], x, ("Y", "N1", "F"))
 
 
 def test_device_inside_the_cell(cell):
@@ -104,3 +119,97 @@ def test_port_without_a_pin_fails(cell):
     layout.pin("A", 1, 2)
     with pytest.raises(LayoutError, match="without a pin: B, Y"):
         layout.check()
+
+
+def test_chain(cell):
+    layout = cell(name="network")
+    chain = series(layout, 0.15)
+    assert chain.activ.x0 == pytest.approx(0.15)
+    assert chain.nets == ("Y", "N1", "F")
+    assert len(chain.strips) == 3 and len(chain.gates) == 2
+    for left, gate, right in zip(chain.strips, chain.gates, chain.strips[1:]):
+        assert left.x1 < gate.cx < right.x0
+    assert layout.placed["XN1A"] is chain and layout.placed["XN1B"] is chain
+
+
+@pytest.mark.parametrize("names, strips, message", [
+    (["XN1A", "XN1B"], ("Y", "F"), "has 3 strips, the recipe names 2"),
+    (["XN1A", "XN1B"], ("Y", "F", "N1"), "XN1A does not join Y and F"),
+    (["XM3"], ("F", "VSS"), "XM3 has 2 fingers"),
+    (["XN1A", "XM6N1"], ("Y", "N1", "VSS"), "differ in kind or width"),
+    (["XN3", "XM2"], ("F", "Y_N", "PC1"), "differ in kind or width"),
+])
+def test_bad_chain_is_refused(cell, names, strips, message):
+    with pytest.raises(LayoutError, match=message):
+        cell(name="network").chain(names, 0.15, strips)
+
+
+def test_device_is_placed_once(cell):
+    layout = cell(name="network")
+    layout.place("XN3", 2.5, ("Y_N", "F"))
+    series(layout, 0.15)
+    with pytest.raises(LayoutError, match="XN1B is placed twice"):
+        layout.place("XN1B", 2.5, ("N1", "F"))
+    with pytest.raises(LayoutError, match="XN3 is placed twice"):
+        layout.chain(["XN4", "XN3"], 0.15, ("Y_N", "F", "Y_N"))
+    with pytest.raises(LayoutError, match="XN1A is placed twice"):
+        series(layout, 0.15)
+
+
+def test_device_named_twice_in_one_chain_is_refused(cell):
+    with pytest.raises(LayoutError, match="XN3 is placed twice"):
+        cell(name="network").chain(["XN3", "XN3"], 0.15, ("Y_N", "F", "Y_N"))
+
+
+def test_overlap_with_a_chain_is_found_in_either_order(cell):
+    layout = cell(name="network")
+    single = layout.place("XN3", 0.15, ("Y_N", "F"))
+    with pytest.raises(LayoutError, match="XN1A/XN1B overlaps XN3"):
+        series(layout, single.activ.x1 + 0.20)
+
+    layout = cell(name="network")
+    chain = series(layout, 0.15)
+    with pytest.raises(LayoutError, match="XN3 overlaps XN1A/XN1B"):
+        layout.place("XN3", chain.activ.x1 + 0.20, ("Y_N", "F"))
+    layout.place("XN3", chain.activ.x1 + 0.21, ("Y_N", "F"))
+
+
+def test_strap(bare):
+    layout = bare()
+    layout.strap("A", 2, 0.6, 1.8)
+    y = T.level(2)
+    assert box(0.455, y - 0.1, 1.945, y + 0.1) in boxes(layout, T.METAL2)
+    vias = sorted(boxes(layout, T.VIA1), key=lambda b: b.left)
+    assert vias == [box(x - 0.095, y - 0.095, x + 0.095, y + 0.095) for x in (0.6, 1.8)]
+
+
+@pytest.mark.parametrize("row", sorted(T.TRACKS.values()))
+def test_strap_on_a_clock_track_is_refused(bare, row):
+    with pytest.raises(LayoutError, match="would short a clock track"):
+        bare().strap("A", row, 0.6, 1.8)
+    bare(kind="static").strap("A", row, 0.6, 1.8)
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_touching_straps_are_refused(bare, order):
+    layout = bare()
+    # B's via sits between A's, so only Metal2 touches
+    xs = {"A": (0.6, 2.4), "B": (1.5,)}
+    for net in order:
+        layout.strap(net, 2, *xs[net])
+    with pytest.raises(LayoutError, match="Metal2 of A touches B"):
+        layout.check()
+
+
+def test_separate_straps_pass(bare):
+    layout = bare()
+    layout.strap("A", 2, 0.6, 1.5)
+    layout.strap("B", 2, 2.1, 3.0)
+    layout.check()
+
+
+@pytest.mark.parametrize("row", [4, 7, 8, 10])
+def test_strap_across_the_cell_beside_a_clock_track_passes(bare, row):
+    layout = bare()
+    layout.strap("A", row, 0.3, layout.width - 0.3)
+    layout.check()

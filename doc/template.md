@@ -13,7 +13,7 @@ Every cell of cbspal_hv sits on one row template. The site cbspal_site is 0.48 u
 | pSD | a band over the whole width from 2.76 um to 6.00 um | neighbouring pMOS merge with no pSD.b notch |
 | ThickGateOx | whole cell, 0.27 um past each side and 0.42 um past each edge | TGO.a round the tap's ties, TGO.e between cells |
 | PC3, DIS, PC1 | Metal2, 0.20 um, on levels 5, 6 and 9 (2.10, 2.52, 3.78 um) | CBSPAL cells only |
-| clock track ends | 0.105 um inside each side | half of M2.b, so abutted tracks stay apart |
+| clock track ends | on both sides of the cell | abutted CBSPAL cells of one stage join their tracks, as they join the rails |
 | signal pins | Via1 landings centred on x = 0.24 + 0.48 i, y = 0.42 j | no pin on a clock track's level |
 | gate length | 0.45 um nMOS, 0.40 um pMOS | Gat.a3, Gat.a4 |
 | device width | 0.30 um to 4.00 um per finger, 0.05 um grid | |
@@ -33,3 +33,33 @@ We chose N = 15. The budget estimate of the design review puts the latch pair ne
 ## Ties and taps
 
 Logic cells hold no tie and no Activ under the rails. The tap is one site wide, with a substrate tie under VSS and an NWell tie under VNW that span the whole site, so two taps side by side merge. Its pSD reaches 0.20 um past each side to meet pSD.k. Logic cells label their well VNW and the substrate VSS, and signoff takes these pieces as joined by the taps of the row (`joined` in signoff/cbspal.toml).
+
+## Clock rows
+
+A row of CBSPAL cells carries one stage, so its PC1, PC3 and DIS run the whole row on Metal2 through abutted cells. Static cells hold no clock track and sit in rows of their own. The tap holds no Metal2 at all, because a one-site piece of track is 0.096 um2 against the 0.144 um2 of M2.d, and the block draws the rails over it. signoff's abutment check still places every cell beside every other, so a static cell that gains Metal2 must keep it 0.21 um (M2.b) from the track ends at its sides.
+
+## Two-input CBSPAL cells
+
+cbspal_and2d and cbspal_xor2d share one floorplan, drawn by besize/dualrail.py from the cell's paths. The nMOS row runs, left to right:
+
+| piece | diffusion strips, left to right |
+| --- | --- |
+| M6 of Y | VSS, Y |
+| M6 of the inner nodes of PDN-1 | N1, VSS, N2 |
+| PDN-1 | Y, N1, F, N2, Y |
+| M3 | F, VSS, F |
+| PDN-2 | Y_N, inner, F, inner, Y_N |
+| M6 of the inner nodes of PDN-2 | inner, VSS, inner |
+| M6 of Y_N | Y_N, VSS |
+
+Each network is one Activ with its four devices in series and a separate gate contact on top of every finger, so an inner node is a shared diffusion between the two devices of its path. The two halves mirror each other about the footer, and the two inner nodes of each network reach their M6 over straps of equal length. Every inner node therefore has the same diffusion and nearly the same wire, which the balance rows depend on.
+
+| Metal2 level | holds |
+| --- | --- |
+| 2 | F across the middle, the inner node on the cell side of each network |
+| 3 | the inner node on the footer side of each network |
+| 4 | Y and Y_N to their M6 |
+| 5, 6, 9 | PC3, DIS, PC1 |
+| 7, 8, 10 to 12 | data inputs crossing the latch |
+
+The latch sits over the footer. Y rises beside the inner end of PDN-1 into the drain of XM1 and runs under the latch to the gate of XM2, and Y_N rises beside PDN-2 into the drain of XM2 and runs over the latch to the gate of XM1, as in cbspal_bufd. The gate contacts of the data devices rise on Metal1 from level 5, and each input that has a gate in both networks crosses the latch on a Metal2 level of its own. Pins are placed where no Metal2 of the cell lies over them.
