@@ -2,8 +2,9 @@ PYTHON ?= python3.11
 VENV := build/venv
 BIN := $(VENV)/bin
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.py))))
+CBSPAL := $(filter cbspal_%,$(CELLS))
 
-.PHONY: setup lib check test signoff clean
+.PHONY: setup lib check test symcheck signoff extract study clean
 
 setup: $(VENV)/.installed
 
@@ -20,11 +21,24 @@ lib: setup
 test: setup
 	$(BIN)/python -m pytest -q
 
+symcheck: setup
+	signoff extract signoff/cbspal.toml $(CBSPAL)
+	for cell in $(CBSPAL); do $(BIN)/python -m besize symcheck $$cell || exit 1; done
+
+# One cell drawn and extracted, as the faults rebuild it
+extract:
+	$(BIN)/python -m besize draw $(CELL)
+	signoff extract signoff/cbspal.toml $(CELL)
+
 signoff:
 	signoff run signoff/cbspal.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: test symcheck signoff
+
+study: lib
+	signoff extract signoff/cbspal.toml cbspal_bufd
+	benches/study/run.sh build/extracted/cbspal_bufd.spice
 
 clean:
 	rm -rf build/gds build/lef build/run build/extracted build/signoff

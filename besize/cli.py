@@ -2,12 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import lef
+from . import lef, symcheck
 from .devices import DeviceError
 from .layout import LayoutError, build
 from .netlist import NetlistError
 
 CELLS_DIR = Path("cells")
+EXTRACTED_DIR = Path("build/extracted")
 
 
 def all_cells():
@@ -32,6 +33,33 @@ def write_lef(args):
     print(f"wrote {lef.write(chosen(args.cells), args.out)}")
 
 
+def check_symmetry(args):
+    if args.netlist:
+        netlists = [Path(args.netlist)]
+    else:
+        chosen([args.cell])
+        netlists = [CELLS_DIR / args.cell / f"{args.cell}.spice", EXTRACTED_DIR / f"{args.cell}.spice"]
+
+    status = 0
+    for path in netlists:
+        if not path.is_file() and path.parent == EXTRACTED_DIR:
+            print(f"besize: missing extracted netlist {path}, run `signoff extract signoff/cbspal.toml {args.cell}`",
+                  file=sys.stderr)
+            return 2
+        if not path.is_file():
+            print(f"besize: missing netlist {path}", file=sys.stderr)
+            return 2
+        try:
+            report = symcheck.check_file(path, args.cell)
+        except (NetlistError, OSError, UnicodeDecodeError) as error:
+            print(f"besize: {error}", file=sys.stderr)
+            return 2
+        print("\n".join(report.lines()))
+        if not report.symmetric:
+            status = 1
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="besize", description="Draw and characterise the cbspal_hv cells.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -42,9 +70,13 @@ def main(argv=None):
     command.add_argument("cells", nargs="*")
     command.add_argument("--out", default="build/lef/cbspal_hv.lef")
     command.set_defaults(run=write_lef)
+    command = commands.add_parser("symcheck", help="check the path patterns of a CBSPAL cell's pull-down networks")
+    command.add_argument("cell")
+    command.add_argument("--netlist", help="check only this netlist, its .subckt named CELL")
+    command.set_defaults(run=check_symmetry)
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except SystemExit as error:
         if isinstance(error.code, str):
             print(error.code, file=sys.stderr)
@@ -53,4 +85,4 @@ def main(argv=None):
     except (DeviceError, LayoutError, NetlistError, lef.LefError, OSError) as error:
         print(f"besize: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0

@@ -4,6 +4,8 @@ from pathlib import Path
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 
+PASSIVES = {"c": "capacitor", "r": "resistor"}
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -42,10 +44,20 @@ class Mosfet:
 
 
 @dataclass
+class Passive:
+    name: str
+    kind: str  # capacitor or resistor
+    plus: str
+    minus: str
+    value: float  # F or ohm
+
+
+@dataclass
 class Subckt:
     name: str
     ports: list
     devices: dict = field(default_factory=dict)
+    passives: dict = field(default_factory=dict)
 
     def device(self, name):
         try:
@@ -70,7 +82,7 @@ def _logical_lines(text):
 
 
 def parse(text, source="netlist"):
-    """Read every .subckt of a SPICE text, with its sg13_hv MOSFETs."""
+    """Read every .subckt of a SPICE text, with its sg13_hv MOSFETs and its C and R lines."""
     cells = {}
     current = None
     for line in _logical_lines(text):
@@ -89,6 +101,8 @@ def parse(text, source="netlist"):
             current = None
         elif head.startswith("x") and current is not None:
             current.devices[words[0]] = _mosfet(words, source)
+        elif head[0] in PASSIVES and current is not None:
+            current.passives[words[0]] = _passive(words, source)
         elif head.startswith(".") or current is None:
             continue
         else:
@@ -117,6 +131,18 @@ def _mosfet(words, source):
         raise NetlistError(f"{source}: {words[0]} has m other than 1")
     return Mosfet(words[0], MODELS[model], drain, gate, src, bulk,
                   round(spice_number(params["w"]) * 1e6, 4), round(spice_number(params["l"]) * 1e6, 4), ng)
+
+
+def _passive(words, source):
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) != 3:
+        raise NetlistError(f"{source}: {words[0]} is not two nodes and a value: {' '.join(words)}")
+    plus, minus, value = positional
+    try:
+        value = spice_number(value)
+    except NetlistError:
+        raise NetlistError(f"{source}: {words[0]} has no value: {' '.join(words)}") from None
+    return Passive(words[0], PASSIVES[words[0][0].lower()], plus, minus, value)
 
 
 def read(path, cell=None):

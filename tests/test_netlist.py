@@ -21,7 +21,8 @@ def test_reads_a_cell(cases):
     assert cell.device("XN").finger_w == pytest.approx(0.3)
 
 
-@pytest.mark.parametrize("name", ["garbled.spice", "no_width.spice", "no_ends.spice", "other_model.spice"])
+@pytest.mark.parametrize("name", ["garbled.spice", "no_width.spice", "no_ends.spice", "other_model.spice",
+                                  "garbled_capacitor.spice"])
 def test_bad_netlists_fail(cases, name):
     with pytest.raises(NetlistError):
         parse((cases / "netlist" / name).read_text(), name)
@@ -30,3 +31,21 @@ def test_bad_netlists_fail(cases, name):
 def test_missing_cell_fails(cases):
     with pytest.raises(NetlistError, match="no .subckt"):
         read(cases / "netlist" / "inverter.spice", "nand")
+
+
+def test_reads_capacitors_and_resistors(cases):
+    cell = read(cases / "netlist" / "passives.spice", "passives")
+    assert sorted(cell.devices) == ["XN", "XP"]
+    assert cell.passives["Cw0"].kind == "capacitor"
+    assert (cell.passives["Cw0"].plus, cell.passives["Cw0"].minus) == ("A", "Y")
+    assert cell.passives["Cw0"].value == pytest.approx(2.05e-18)
+    assert cell.passives["Cw1"].value == pytest.approx(1.5e-15)
+    assert cell.passives["R0"].kind == "resistor"
+    assert cell.passives["R0"].value == pytest.approx(12.5e3)
+
+
+def test_capacitor_without_value_fails():
+    with pytest.raises(NetlistError, match="Cw0 has no value"):
+        parse(".subckt c A Y\nCw0 A Y two\n.ends c\n")
+    with pytest.raises(NetlistError, match="Cw1 is not two nodes and a value"):
+        parse(".subckt c A Y\nCw1 A 2f\n.ends c\n")
