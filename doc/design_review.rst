@@ -1,7 +1,7 @@
 Design review
 =============
 
-The library plan was read by three reviewers before any cell was drawn, and a second reading added four cases. Each finding is listed here with the case that fails, the fix we carry, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named instead, and the fix is the rule that part must follow.
+The library plan was read by three reviewers before any cell was drawn. Four cases came in after the first landing, one reviewer read the plan as changed for them, and one more read the change of the clock rows that followed a probe of the first LEF with OpenROAD. Each finding is listed here with the case that fails, the fix we carry, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named instead, and the fix is the rule that part must follow.
 
 First review
 ------------
@@ -44,7 +44,7 @@ First review
      - The AND table of the CBSPAL paper splits paths one to three, so the rising output charges no inner node for AB = 00 and one for AB = 11.
      - Serious
      - cbspal_and2d uses the SyAL split, and symcheck's third rule refuses the printed split.
-     - Not built. ``project:cell:cbspal_and2d``, ``project:command:besize_symcheck``.
+     - symcheck's case of the CBSPAL paper's printed split (tests/test_symcheck.py), which must fail rule 3. The NED rows wait for ``project:bench:energy_and2d``.
    * - R7 M6 that is backed up
      - In cbspal_xor2d the residue on Y drains into an inner node's M6, so deleting the M6 on Y moves NED by about 0.01 and is missed.
      - Serious
@@ -79,12 +79,12 @@ First review
      - Eleven row cells in four flips make 484 junctions, near signoff's 500.
      - Minor
      - Past eleven row cells signoff covers a sample of the pairs.
-     - signoff's abutment check, on three cells today.
+     - signoff's abutment check, on five cells today.
 
 Second review
 -------------
 
-Cases 3 and 4 were simulated on the extracted cbspal_bufd (doc/study/review_cases.md, decks in benches/study, run of 2026-12-19 at tt, 12.5 MHz and 10 fF per rail). Cases 1 and 2 need the routed block and the registers, which are not built.
+Cases 3 and 4 were simulated on the extracted cbspal_bufd at 12.5 MHz and 10 fF per rail ("cbspal_bufd: review cases 3 and 4", section Results). The figures below are from its first run, at tt only. The run of ``make study`` repeats them at tt and ss on the layout with edge-to-edge clock tracks, where DIS delivers 15.9 fC at tt. Cases 1 and 2 need the routed block and the registers, which are not built.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +115,73 @@ Cases 3 and 4 were simulated on the extracted cbspal_bufd (doc/study/review_case
      - Holds, not built
      - The energy figure counts DIS as VDD times the charge it delivers on its rising edge, with no credit for returned charge, and the 0.5 limit stays. The sizing of M6 and the spacing of the DIS track are to be judged against that figure.
      - ``project:review:dis_energy``
+
+Second reading and clock rows
+-----------------------------
+
+R11 to R15 come from the reading of the plan as changed for S1 to S4, and R16 to R19 from the reading of the clock rows. The last two rows are work that R12 and the study of cases 3 and 4 left behind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11 Static CPA ranks 0000 first
+     - In the static slice the key passes two gates that p does not, so for about two gate delays the trace follows HW(p) alone. Keys 0000 and 1111 score 1.0 there and 1010 scores 0.
+     - Serious
+     - p passes through the same gating pair with its enable tied high, hv_xor2_x1 has no input inverters, and registers cleared before capture join the trace once they exist.
+     - Not built. The static CPA must rank 1010 or 0101 first, and a CPA test plants a skew. Held by ``project:review:static_cpa_skew`` and ``project:study:cpa``.
+   * - R12 Energy ratio has no feasible width
+     - On the extracted cbspal_bufd the power clocks alone cost 0.30 to 0.39 of the static XOR2 at tt up to 12.5 MHz and 0.75 at 125 MHz (1.04 at ss), and DIS at VDD adds 0.74 to 0.77. No width meets 0.5, so a loop constrained by it has no result.
+     - Serious
+     - The loop is constrained by the NED ratio and delay rows, records the energy ratio at every step, and exits 1 with the step of least violation when nothing is feasible.
+     - Not built. A loop test on a model with no feasible step, and the loop's runs. Held by ``project:review:loop_no_feasible`` and ``project:study:loop``.
+   * - R13 Input window
+     - The high rail stops following PC1 near \|Vtp\|, about 1.2 V, so a bench 30 % short of a T/8 hold finds no failure. The first rule also forbade a previous stage still rising 0.5 ns into T2, though the latch turns on only 0.73 ns into T2.
+     - Serious
+     - No input rises while PC1 is above \|Vtp\|. Setup and hold are measured by energy, and a rise fails when an output flips or E exceeds twice its mean.
+     - Not built. Our setup and hold bench, which must find the failure 30 % short. Held by ``project:review:static_input_timing`` and ``project:bench:setup_hold``.
+   * - R14 Pair tolerance
+     - At 125 MHz the ramp loss grows with C squared, so a 5 % difference within a rail pair moves the buffer's energy by about 8 %, most of the NED row.
+     - Serious
+     - The pair limit is half the NED row divided by the sensitivity of E - E_dis to rail capacitance, measured at 125 MHz and ss with 10 and 10.5 fF per rail.
+     - Not built. That measurement in the block issue and the block's pair check. Held by ``project:review:rail_pairs``.
+   * - R15 CBSPAL CPA scores the entry inverters
+     - The hv_inv_x1 cells that make p_N draw tens of uA from VNW with HW(p), against a floor near 13 uA, so 0000 and 1111 score 1.0 and the reported rank describes the static entry.
+     - Serious
+     - The report ranks the keys on the sum, on the clock sources alone and on VNW alone.
+     - Not built. The CPA report's three rankings. Held by ``project:review:cpa_three_rankings``.
+   * - R16 Clock tracks joined by the router
+     - Each cell's clock tracks stopped 0.105 um short of its sides, so the router wired every track separately. In the probe that was 37 % of the wire and about 6 fF on DIS1, and two stages side by side gave no violation.
+     - Serious
+     - The template part is fixed. The clock tracks of every CBSPAL cell run edge to edge, from 0 to the cell width, so abutted cells of one stage join their tracks. The block part is still to come, with special clock nets, one stage per row, static cells in rows of their own and our own row check on the placed block.
+     - The template part by signoff's drc, lef and abutment checks of every cell. The block part is held by ``project:review:clock_rows`` and ``project:block:addround4``.
+   * - R17 One-site tap with tracks breaks M2.d
+     - A track in a one-site cell is 0.096 um2 against the 0.144 um2 of M2.d, and signoff's drc places tap, hv_inv_x1, tap, hv_inv_x1, tap, so every track of every tap would be an error.
+     - Serious
+     - Fixed. The tap, and fill once it is drawn, hold no Metal2, and the block draws the rails over them.
+     - signoff's drc, and its abutment check with the tap beside every cell.
+   * - R18 Router still routes every clock pin
+     - OpenROAD skips a net joined by abutment only when it has at most two instance pins and no block pin, so edge-to-edge tracks alone still left 334 of 936 um of clock wire in the probe.
+     - Serious
+     - The six clock nets are special nets, connected by stage row, and the block script draws each row's rails and a strap from each row end to the pin as special wires.
+     - Not built. The block's wire-length and DIS capacitance report and signoff's routed LVS. Held by ``project:review:clock_rows``.
+   * - R19 Routability not shown
+     - The probe's clean route had two stages abutting and no rails over its taps, and 13 vertical Metal2 segments crossed tap bands that carry rails under the change.
+     - Serious
+     - Nothing is claimed until addround4 routes with stage rows, crossing CBSPAL rows on Metal4. If it can't route, the clock tracks move, never the limits.
+     - Not built. signoff's routed check of addround4. Held by ``cbspal:routed`` and ``project:block:addround4``.
+   * - DIS study
+     - DIS at VDD adds 0.74 to 0.77 to the energy ratio, and more than half of its charge is the DIS track with its coupling to PC3.
+     - Serious
+     - A study beside the energy benches judges the DIS swing, the M6 width and the order of the clock tracks. Its figures are reported beside the specification rows, never used in them.
+     - Not built. Held by ``project:study:dis_energy``.
+   * - Study decks
+     - The first study decks included a netlist path that no command writes and took V times Q at 3.3 V at both corners, so they failed from a clean clone and were wrong at ss.
+     - Minor
+     - Fixed. ``make study`` extracts cbspal_bufd with signoff and runs both decks at tt and ss, each corner in its own run folder with its own VDD. A deck that fails or leaves out a result fails the run.
+     - ``make study``, run of 2026-12-19 on f49aa81 plus uncommitted changes, at tt and ss ("cbspal_bufd: review cases 3 and 4", section Results).

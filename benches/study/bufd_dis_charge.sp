@@ -1,13 +1,13 @@
 cbspal_bufd charge drawn by the DIS clock
 
-* MODELS AND CELL
-.lib cornerMOShv.lib mos_tt
-* The netlist path is relative to the run folder build/run/study.
-.include ../../extracted/cbspal_bufd.spice
+* CORNER AND CELL
+* run.sh writes both files into the run folder of each corner.
+.include corner.inc
+.include cell.inc
 
 * PARAMETERS
-.param vdd=3.3 per=80n ph={per/4} cload=10f
-.temp 25
+.param per=80n ph={per/4} cload=10f
+.csparam vdd={vdd}
 
 * POWER CLOCK
 vpc1 pc1 0 pulse(0 {vdd} {ph} {ph} {ph} {ph} {per})
@@ -66,8 +66,8 @@ let qdo_fc = qdo*1e15
 let qdz_fc = qdz*1e15
 let qdo_fall_fc = qdo_fall*1e15
 let qdz_fall_fc = qdz_fall*1e15
-let ldo_fj = 3.3*qdo_fc
-let ldz_fj = 3.3*qdz_fc
+let ldo_fj = vdd*qdo_fc
+let ldz_fj = vdd*qdz_fc
 let l_mean_fj = (ldo_fj + ldz_fj)/2
 let ed_mean_fj = (edo_fj + edz_fj)/2
 let e_driver_fj = e_mean_fj - ed_mean_fj + l_mean_fj

@@ -1,13 +1,12 @@
 cbspal_bufd input change in T3 against static and return-to-zero inputs
 
-* MODELS AND CELL
-.lib cornerMOShv.lib mos_tt
-* The netlist path is relative to the run folder build/run/study.
-.include ../../extracted/cbspal_bufd.spice
+* CORNER AND CELL
+* run.sh writes both files into the run folder of each corner.
+.include corner.inc
+.include cell.inc
 
 * PARAMETERS
-.param vdd=3.3 per=80n ph={per/4} cload=10f
-.temp 25
+.param per=80n ph={per/4} cload=10f
 
 * POWER CLOCK
 vpc1 pc1 0 pulse(0 {vdd} {ph} {ph} {ph} {ph} {per})

@@ -9,7 +9,8 @@ A cell library on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos) f
 | cbspal_bufd | Y = A, dual rail | drawn, DRC, LVS and abutment clean |
 | hv_inv_x1 | Y = !A, static | drawn, DRC, LVS and abutment clean |
 | tap | NWell tie to VNW, substrate tie to VSS | drawn, DRC, LVS and abutment clean |
-| cbspal_and2d, cbspal_xor2d | Y = A & B, Y = A ^ B | not drawn |
+| cbspal_and2d | Y = A & B, dual rail, SyAL split of paths | drawn, DRC, LVS and abutment clean, symcheck passes |
+| cbspal_xor2d | Y = A ^ B, dual rail | drawn, DRC, LVS and abutment clean, symcheck passes |
 
 The row template is described in doc/template.md. Everything not built yet, and every figure not met yet, is listed in signoff/pending.
 
@@ -24,9 +25,9 @@ The flow needs these tools on PATH, as they are on the project's machines: Magic
 | command | does |
 | --- | --- |
 | `make lib` | draws every cell into build/gds and writes build/lef/cbspal_hv.lef |
-| `make check` | runs the unit tests, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
+| `make check` | runs the unit tests, extracts the CBSPAL cells and runs `besize symcheck` on each, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
 
-`besize draw [CELL ...]` and `besize lef [CELL ...]` are the steps behind `make lib`. The committed LEF in lib/lef must equal the one just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef.
+`besize draw [CELL ...]` and `besize lef [CELL ...]` are the steps behind `make lib`. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks on its schematic and on the netlist that `signoff extract` writes, and exits 1 when they are not balanced. `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss. The committed LEF in lib/lef must equal the one just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef.
 
 CI runs .ci/run, which checks that the tools are present and then runs `make lib` and `make check`.
 
@@ -50,9 +51,9 @@ Measured from clean clones of commit 7837255 on 2026-12-19, with an empty pip ca
 | --- | --- |
 | cells/CELL/CELL.spice | schematic, the one source of device sizes |
 | cells/CELL/layout.py | placement and wiring recipe |
-| besize/ | device generator (Magic Tcl), placer, LEF writer, command line |
+| besize/ | device generator (Magic Tcl), placer, floorplan of the two-input CBSPAL cells, LEF writer, symcheck, command line |
 | lib/lef/ | committed LEF of the library |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | benches/study/ | decks of one-off studies |
 | doc/ | template, design review, studies |
-| tests/ | unit tests, with their inputs in tests/cases |
+| tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
