@@ -184,4 +184,4 @@ R11 to R15 come from the reading of the plan as changed for S1 to S4, and R16 to
      - The first study decks included a netlist path that no command writes and took V times Q at 3.3 V at both corners, so they failed from a clean clone and were wrong at ss.
      - Minor
      - Fixed. ``make study`` extracts cbspal_bufd with signoff and runs both decks at tt and ss, each corner in its own run folder with its own VDD. A deck that fails or leaves out a result fails the run.
-     - ``make study``, run of 2026-12-19 on f49aa81 plus uncommitted changes, at tt and ss ("cbspal_bufd: review cases 3 and 4", section Results).
+     - ``make study``, run of 2026-12-19 on commit a86c3da, at tt and ss ("cbspal_bufd: review cases 3 and 4", section Results).

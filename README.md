@@ -33,17 +33,18 @@ CI runs .ci/run, which checks that the tools are present and then runs `make lib
 
 ## Stage times
 
-Measured from clean clones of commit 7837255 on 2026-12-19, with an empty pip cache. The two-core column ran every stage under `taskset -c 0,1`. The whole of .ci/run, in separate clean clones of the same commit, took 40 s on all cores and 47 s on two.
+Measured on 2026-12-19 from clean clones of commit a86c3da, with an empty HOME and no pip cache, and with a read-only copy of the shared folder beside the clone for signoff's lock check. The two-core column ran every stage under `taskset -c 0,1`. The whole of .ci/run, in separate clean clones of the same commit, took 93 s on all cores and 111 s on two, and ended SIGNOFF OPEN with every open item on signoff/pending.
 
 | stage | 8 cores | 2 cores |
 | --- | --- | --- |
-| setup (venv and PyPI packages) | 21.8 s | 21.5 s |
-| draw all cells and write the LEF | 3.6 s | 3.3 s |
-| unit tests | 6.0 s | 5.4 s |
-| signoff run, extraction included | 10.1 s | 15.6 s |
+| setup (venv and PyPI packages) | 37.3 s | 39.7 s |
+| draw all cells and write the LEF | 12.9 s | 12.3 s |
+| unit tests | 12.9 s | 11.7 s |
+| extract and symcheck the CBSPAL cells | 3.5 s | 4.3 s |
+| signoff run, extraction included | 28.2 s | 52.5 s |
+| of which the planted fault ecrl_and2d_sym | 5 s | 5 s |
 | characterise tt and ss | not built | not built |
 | route addround4 | not built | not built |
-| planted faults | none yet | none yet |
 
 ## Layout of the repository
 

@@ -31,7 +31,7 @@ The DIS pulse rises in T/16, stays high for T/8 and falls in T/16, so it fills T
 | run | date | what ran | corners | clock tracks of the layout |
 |---|---|---|---|---|
 | 1 | 2026-12-19 | first version of the decks, reported in commit cb5378e, source commit not recorded | tt | 0.105 um short of each cell side |
-| 2 | 2026-12-19 | `make study` on f49aa81 plus uncommitted changes | tt, ss | edge to edge |
+| 2 | 2026-12-19 | `make study` on commit a86c3da (the same figures came from the work tree before that commit) | tt, ss | edge to edge |
 
 ## What was simulated and what was not
 
