@@ -4,10 +4,10 @@ from dataclasses import dataclass
 from . import template as T
 from .layout import LayoutError
 
-GAP = 0.21  # Act.b
+GAP = T.ACTIV_SPACE
 MARGIN = 0.15  # Activ to the cell side, so that abutted cells keep Act.b
-M1_SPACE = 0.18  # M1.b
-LANDING = T.VIA1_SIZE / 2 + T.VIA1_ENCLOSURE
+RISE_WIDTH = 0.2  # Metal1 of an output rising to the latch
+STRIP_CENTRE = 0.15  # centre of a pMOS end strip from its Activ edge, as the kit's generator draws it
 
 # Metal2 straps under the PC3 track
 LEVEL_INNER_SIDE = 2  # inner node between F and the output at the cell side, and F across the middle
@@ -66,7 +66,8 @@ def network_chain(cell, network, node_f):
 def draw(cell, left, right, latch=("XM1", "XM2")):
     """Row of M6, network, footer, network, M6, with the latch over the footer.
 
-    Returns both networks, whose chains carry the gate contacts of every data input on level 5.
+    Fills in each network's chain, inner nodes, M6 and gate columns (contacts on level 5),
+    and returns the two latch devices.
     """
     name_m3, node_f = footer(cell)
 
@@ -124,15 +125,15 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
 
     # LATCH OVER THE FOOTER
     # Each output rises beside its chain's inner end, clear of the last gate contact.
-    rise_left = left.chain.gates[-1].x1 + M1_SPACE
-    rise_right = right.chain.gates[0].x0 - M1_SPACE
-    rise_left = (rise_left, rise_left + 0.2)
-    rise_right = (rise_right - 0.2, rise_right)
+    left_x0 = left.chain.gates[-1].x1 + T.METAL1_SPACE
+    right_x1 = right.chain.gates[0].x0 - T.METAL1_SPACE
+    rise_left = (left_x0, left_x0 + RISE_WIDTH)
+    rise_right = (right_x1 - RISE_WIDTH, right_x1)
     pull, push = latch
-    m1 = cell.place(pull, (rise_left[0] + rise_left[1]) / 2 - 0.15, (left.output, "PC1"), gate="top")
+    m1 = cell.place(pull, (rise_left[0] + rise_left[1]) / 2 - STRIP_CENTRE, (left.output, "PC1"), gate="top")
     width = m1.activ.x1 - m1.activ.x0
     # The bottom gate contact of the right device must clear the rising output by M1.b
-    m2 = cell.place(push, rise_right[0] + 0.03 + 0.15 - width, ("PC1", right.output), gate="bottom")
+    m2 = cell.place(push, rise_right[0] + 0.03 + STRIP_CENTRE - width, ("PC1", right.output), gate="bottom")
     strip = left.chain.strips[-1]
     cell.rect(left.output, strip.x0, strip.y1 - 0.1, strip.x1, strip.y1)
     cell.rect(left.output, rise_left[0], strip.y1 - 0.1, rise_left[1], m1.left.y0 + 0.1)
@@ -176,6 +177,6 @@ def _strap(cell, net, row, strips):
     """Metal2 on `row` joining strips, each reaching down to the via where the strip is short."""
     y = T.level(row)
     for strip in strips:
-        if strip.y0 > y - LANDING:
-            cell.rect(net, strip.x0, y - LANDING, strip.x1, strip.y0 + 0.1)
+        if strip.y0 > y - T.VIA1_LANDING:
+            cell.rect(net, strip.x0, y - T.VIA1_LANDING, strip.x1, strip.y0 + 0.1)
     cell.strap(net, row, *[strip.cx for strip in strips])

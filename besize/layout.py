@@ -243,8 +243,8 @@ class CellLayout:
             extent = db.Region(view.cell.begin_shapes_rec(index)).bbox().moved(um(dx), um(dy))
             if not inside.contains(extent.p1) or not inside.contains(extent.p2):
                 raise LayoutError(f"{self.name}: {placed.name} lies outside the cell")
+        gap = T.ACTIV_SPACE
         for other in {id(p): p for p in self.placed.values()}.values():
-            gap = 0.21  # Act.b
             if (placed.activ.x0 < other.activ.x1 + gap and other.activ.x0 < placed.activ.x1 + gap
                     and placed.activ.y0 < other.activ.y1 + gap and other.activ.y0 < placed.activ.y1 + gap):
                 raise LayoutError(f"{self.name}: {placed.name} overlaps {other.name}")
@@ -275,7 +275,7 @@ class CellLayout:
             raise LayoutError(f"{self.name}: Metal2 of {net} on level {row} would short a clock track")
         y = T.level(row)
         end = T.VIA1_SIZE / 2 + T.METAL2_ENDCAP
-        self.rect(net, min(xs) - end, y - T.TRACK_WIDTH / 2, max(xs) + end, y + T.TRACK_WIDTH / 2, T.METAL2)
+        self.rect(net, min(xs) - end, y - T.METAL2_WIDTH / 2, max(xs) + end, y + T.METAL2_WIDTH / 2, T.METAL2)
         for x in xs:
             self.via1(net, x, y)
 
@@ -294,7 +294,7 @@ class CellLayout:
         x, y = T.pin_x(column), T.level(row)
         if not 0 < x < self.width or not 0 < y < T.HEIGHT:
             raise LayoutError(f"{self.name}: pin {net} lies outside the cell")
-        land = T.VIA1_SIZE / 2 + T.VIA1_ENCLOSURE
+        land = T.VIA1_LANDING
         self.rect(net, x - land, y - land, x + land, y + land)
         self.text(T.METAL1_TEXT, net, x, y)
         self.pins[net] = (x, y)

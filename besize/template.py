@@ -17,7 +17,10 @@ NWELL_TOP = 0.77
 TGO_SIDE = 0.27  # TGO.a around the tap's ties
 TGO_END = 0.42
 
-TRACK_WIDTH = 0.20
+ACTIV_SPACE = 0.21  # Act.b
+METAL1_SPACE = 0.18  # M1.b
+METAL2_WIDTH = 0.20  # M2.a
+TRACK_WIDTH = METAL2_WIDTH
 TRACKS = {"PC3": 5, "DIS": 6, "PC1": 9}  # Metal2 clock tracks, by level of the 0.42 um grid
 
 PSD_BOTTOM = 2.76  # pSD.i1 below PMOS_BOTTOM
@@ -49,6 +52,7 @@ VIA1_SIZE = 0.19
 VIA1_ENCLOSURE = 0.05  # V1.c1, endcap
 VIA1_SIDE = 0.01  # V1.c
 METAL2_ENDCAP = 0.05  # M2.c1, Metal2 past a Via1 at the end of a strap
+VIA1_LANDING = VIA1_SIZE / 2 + VIA1_ENCLOSURE  # half side of a square Metal1 landing
 
 
 def level(index):

@@ -3,7 +3,7 @@ from besize import template as T
 KIND = "cbspal"
 SITES = 16
 
-GAP = 0.21  # Act.b
+GAP = T.ACTIV_SPACE
 
 
 def draw(cell):
