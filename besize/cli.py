@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import cell as cellrun
 from . import lef, symcheck
 from .devices import DeviceError
 from .layout import LayoutError, build
@@ -60,6 +61,24 @@ def check_symmetry(args):
     return status
 
 
+def measure_cell(args):
+    try:
+        hertz = cellrun.frequency(args.pc)
+        cload = cellrun.load(args.load)
+        chosen([args.cell])
+        report = cellrun.run(args.cell, args.corner, hertz, cload)
+    except cellrun.UsageError as error:
+        print(f"besize: {error}", file=sys.stderr)
+        return 2
+    except cellrun.CellError as error:
+        print(f"besize: {error}", file=sys.stderr)
+        return 1
+    if report["drc"]:
+        print(f"besize: {args.cell} is not clean in the kit's DRC between taps", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="besize", description="Draw and characterise the cbspal_hv cells.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -74,6 +93,12 @@ def main(argv=None):
     command.add_argument("cell")
     command.add_argument("--netlist", help="check only this netlist, its .subckt named CELL")
     command.set_defaults(run=check_symmetry)
+    command = commands.add_parser("cell", help="build, check, extract and bench one CBSPAL cell")
+    command.add_argument("cell")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--pc", default="12.5MHz", help="power-clock frequency, with its unit")
+    command.add_argument("--load", default="10f", help="capacitance on each rail, as 10f")
+    command.set_defaults(run=measure_cell)
     args = parser.parse_args(argv)
     try:
         status = args.run(args)

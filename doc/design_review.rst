@@ -44,12 +44,12 @@ First review
      - The AND table of the CBSPAL paper splits paths one to three, so the rising output charges no inner node for AB = 00 and one for AB = 11.
      - Serious
      - cbspal_and2d uses the SyAL split, and symcheck's third rule refuses the printed split.
-     - symcheck's case of the CBSPAL paper's printed split (tests/test_symcheck.py), which must fail rule 3. The NED rows wait for ``project:bench:energy_and2d``.
+     - symcheck's case of the CBSPAL paper's printed split (tests/test_symcheck.py), which must fail rule 3. The and2d NED-ratio rows are measured by benches/energy_and2d.sp and still fail (0.11 to 0.28), for reasons that the split does not reach: an input-to-PC1 coupling of the layout and a leak of the off-on pattern under the rising output in T3 ("Energy, balance and delay of the CBSPAL cells", section Findings). Held by ``cbspal:spec:and2d_ned_ratio_*``.
    * - R7 M6 that is backed up
      - In cbspal_xor2d the residue on Y drains into an inner node's M6, so deleting the M6 on Y moves NED by about 0.01 and is missed.
      - Serious
      - The gating fault deletes the M6 on Y of cbspal_bufd, and the xor2d fault stays in, listed if missed.
-     - Not built. ``project:fault:no_m6_bufd``, ``project:fault:no_m6_xor2d``.
+     - signoff's faults check. no_m6_bufd takes bufd_ned_ratio_12m5 from 0.086 to 0.744 at tt, and no_m6_xor2d takes xor2d_ned_ratio_12m5 from 0.089 to 0.193, so the xor2d case is caught as well.
    * - R8 CI budget
      - Whole-library fault builds and a fixed 10 ps step at 1.25 MHz put two-core CI near two hours.
      - Serious
@@ -74,7 +74,7 @@ First review
      - A fault that rebuilds nothing keeps the old GDS in its copy and is never caught.
      - Minor
      - Every fault has a one-cell build.
-     - Not built. The four ``project:fault:`` rows.
+     - Each [[fault]] in signoff/cbspal.toml builds with ``make extract CELL=...``, which draws and extracts its cell alone.
    * - Abutment sample
      - Eleven row cells in four flips make 484 junctions, near signoff's 500.
      - Minor
@@ -107,14 +107,14 @@ Cases 3 and 4 were simulated on the extracted cbspal_bufd at 12.5 MHz and 10 fF 
      - ``project:review:registers_both_rails``
    * - S3 Static inputs change after PC1 rises
      - The case holds, and costs more than the review said. With A falling in T3 the cycle takes 302 fJ, against 28 fJ with return-to-zero inputs and 30 fJ with A held. Contention in T3 and in T4 makes up the difference.
-     - Holds, not built
-     - p, k and en change only in stage 1's T1. Their Liberty pins get a hold constraint to PC1 falling, and the energy bench also runs with inputs held that way.
+     - Holds, partly built
+     - p, k and en change only in stage 1's T1. Their Liberty pins get a hold constraint to PC1 falling, and the energy bench also runs with inputs held that way. The benches run both drives in one transient and take the worse.
      - ``project:review:static_input_timing``
    * - S4 DIS energy credited back
      - The case holds. The DIS source shows 0.16 fJ of v times i over a period, but delivers 15.7 fC on its rising edge, 51.9 fJ at 3.3 V, against a mean cycle energy of 26.8 fJ. About 1.65 fF of the 4.8 fF it drives is coupling to the PC3 track next to it.
-     - Holds, not built
+     - Holds, fixed in the benches
      - The energy figure counts DIS as VDD times the charge it delivers on its rising edge, with no credit for returned charge, and the 0.5 limit stays. The sizing of M6 and the spacing of the DIS track are to be judged against that figure.
-     - ``project:review:dis_energy``
+     - The energy benches count E_dis so, and tests/test_energy.py checks V times Q on an ideal 10 fF charged by a step (108.9 fJ by hand and in ngspice). The energy-ratio rows fail with it (``cbspal:spec:*_e_ratio_*``), and the DIS study is ``project:study:dis_energy``.
 
 Second reading and clock rows
 -----------------------------

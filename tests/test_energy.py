@@ -1,0 +1,295 @@
+import os
+import re
+import subprocess
+
+import pytest
+
+from besize import energy
+from besize.energy import BenchError
+
+SEQUENCE_TWO = [(1, 1), (0, 0), (0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (1, 1), (0, 1),
+                (0, 1), (1, 0), (0, 1), (1, 1), (1, 0), (1, 0), (1, 1), (1, 1)]
+SEQUENCE_ONE = [(1, 0)] + [(0, 0), (0, 0), (1, 0), (1, 0)] * 4
+FEMTO = 1e-15
+
+
+def cbspal_line(period, drive, index, vector, vdd, eclk, qdis, evnw=0.0, delay=0.3e-9, function=None,
+                rails=None):
+    a, b = vector
+    y = function(a, b) if function else a
+    high, low = rails or (vdd, 0.0)
+    vy, vyn = (high, low) if y else (low, high)
+    return (f"cycle {period} {drive} {index} a={a} b={b} y={y} eclk={eclk:.6E} qdis={qdis:.6E} "
+            f"evnw={evnw:.6E} vy={vy} vyn={vyn} delay={delay:.6E}")
+
+
+def reference_line(period, index, vector, vdd, evnw):
+    a, b = vector
+    y = a ^ b
+    return f"cycle {period} x {index} a={a} b={b} y={y} eclk=0 qdis=0 evnw={evnw:.6E} vy={y * vdd} vyn=0 delay=0"
+
+
+def write_log(clock_r, clock_s, inputs=1, vdd=2.0, qdis=5 * FEMTO, reference=None, delays=None,
+              periods=("80n",), function=None, extra=(), rails=None):
+    """clock_r and clock_s map (previous, current) to E_clock in fJ; reference maps to the
+    reference's energy in fJ (default 50 fJ, 100 fJ for 11 after 00)."""
+    sequence = SEQUENCE_ONE if inputs == 1 else SEQUENCE_TWO
+    reference = reference or {((0, 0), (1, 1)): 100.0}
+    delays = delays or {}
+    lines = ["Circuit: test", f"bench cbspal_test inputs {inputs} vdd {vdd} cycles 17"]
+    for period in periods:
+        for index, vector in enumerate(sequence):
+            pair = (sequence[index - 1], vector) if index else None
+            for drive, clock in (("r", clock_r), ("s", clock_s)):
+                eclk = clock.get(pair, 20.0) * FEMTO
+                delay = delays.get((drive, pair), 0.3e-9)
+                lines.append(cbspal_line(period, drive, index, vector, vdd, eclk, qdis, delay=delay,
+                                         function=function, rails=(rails or {}).get(drive)))
+            if index:
+                evnw = reference.get((SEQUENCE_TWO[index - 1], SEQUENCE_TWO[index]), 50.0) * FEMTO
+            else:
+                evnw = 50.0 * FEMTO
+            lines.append(reference_line(period, index, SEQUENCE_TWO[index], vdd, evnw))
+    lines.extend(extra)
+    return "\n".join(lines) + "\n"
+
+
+# hand-calculated case: vdd 2 V and 5 fC of DIS charge, so E_dis is 10 fJ in every transition
+BUFD_R = {((0, 0), (0, 0)): 20.0, ((0, 0), (1, 0)): 22.0, ((1, 0), (0, 0)): 24.0, ((1, 0), (1, 0)): 26.0}
+FLAT = {}
+
+
+# NED AND NSD
+
+@pytest.mark.parametrize("values", [[10.0, 8.0, 5.0], [5.0, 8.0, 10.0], [8.0, 10.0, 5.0]])
+def test_ned_by_hand(values):
+    assert energy.ned(values) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0], [3.0, 2.0, 1.0]])
+def test_nsd_by_hand(values):
+    # population deviation sqrt(2/3) over the mean 2
+    assert energy.nsd(values) == pytest.approx(0.408248, rel=1e-5)
+
+
+def test_ned_of_a_negative_least_exceeds_one():
+    assert energy.ned([100.0, -45.0, 50.0]) == pytest.approx(1.45)
+
+
+@pytest.mark.parametrize("values", [[], [-1.0, -2.0], [0.0, 0.0]])
+def test_ned_without_a_positive_largest_fails(values):
+    with pytest.raises(BenchError):
+        energy.ned(values)
+
+
+@pytest.mark.parametrize("values", [[], [-3.0, 1.0], [0.0]])
+def test_nsd_without_a_positive_mean_fails(values):
+    with pytest.raises(BenchError):
+        energy.nsd(values)
+
+
+@pytest.mark.parametrize("period, tag", [(800e-9, "1m25"), (80e-9, "12m5"), (8e-9, "125m"), (50e-9, "20m")])
+def test_labels_of_the_specification(period, tag):
+    assert energy.label(period) == tag
+
+
+@pytest.mark.parametrize("text, value", [("800n", 800e-9), ("8e-09", 8e-9), ("80ns", 80e-9), ("1.25u", 1.25e-6)])
+def test_periods_as_ngspice_prints_them(text, value):
+    assert energy.seconds(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["eighty", "80x", ""])
+def test_garbled_period_fails(text):
+    with pytest.raises(BenchError):
+        energy.seconds(text)
+
+
+# FIGURES FROM A LOG
+
+def test_bufd_figures_by_hand():
+    result = energy.all_figures(energy.parse(write_log(BUFD_R, {}, inputs=1)))
+    # drive r: E = 30, 32, 34, 36 fJ and E - E_dis = 20, 22, 24, 26 fJ
+    assert result["ned_12m5"] == pytest.approx(6 / 26)
+    assert result["nsd_12m5"] == pytest.approx(5 ** 0.5 / 23)
+    # drive s: 30 fJ everywhere, so drive r has the larger mean
+    assert result["e_mean_fj_12m5"] == pytest.approx(33.0)
+    assert result["e_dis_fj_12m5"] == pytest.approx(10.0)
+    # reference: fifteen transitions of 50 fJ and one of 100 fJ
+    assert result["reference_ned_12m5"] == pytest.approx(0.5)
+    assert result["reference_e_mean_fj_12m5"] == pytest.approx(53.125)
+    assert result["ned_ratio_12m5"] == pytest.approx((6 / 26) / 0.5)
+    assert result["delay_ns_12m5"] == pytest.approx(0.3)
+    assert result["repeat_spread_fj_12m5"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_energy_ratio_takes_the_drive_of_larger_mean_in_both_orders():
+    high = {pair: 31.0 for pair in BUFD_R}
+    for clock_r, clock_s in ((BUFD_R, high), (high, BUFD_R)):
+        result = energy.all_figures(energy.parse(write_log(clock_r, clock_s, inputs=1)))
+        assert result["e_mean_fj_12m5"] == pytest.approx(41.0)
+        assert result["e_dis_fj_12m5"] == pytest.approx(10.0)
+        assert result["e_ratio_12m5"] == pytest.approx(41.0 / 53.125)
+        assert result["ned_12m5"] == pytest.approx(6 / 26)
+
+
+def test_ned_takes_the_larger_of_e_and_e_less_dis_in_both_orders():
+    # E - E_dis has the larger NED with a positive DIS charge, E with a negative one
+    clock = {((0, 0), (0, 0)): 40.0, ((0, 0), (1, 0)): 44.0, ((1, 0), (0, 0)): 40.0, ((1, 0), (1, 0)): 40.0}
+    result = energy.all_figures(energy.parse(write_log(clock, clock, inputs=1, qdis=5 * FEMTO)))
+    assert result["ned_12m5"] == pytest.approx(4 / 44)  # E - E_dis: 40 to 44
+    result = energy.all_figures(energy.parse(write_log(clock, clock, inputs=1, qdis=-5 * FEMTO)))
+    assert result["ned_12m5"] == pytest.approx(4 / 34)  # E: 30 to 34
+
+
+def test_delay_is_the_largest_in_both_orders():
+    slow = ((0, 0), (1, 0))
+    for drive in ("r", "s"):
+        delays = {(drive, slow): 0.45e-9}
+        result = energy.all_figures(energy.parse(write_log(BUFD_R, BUFD_R, inputs=1, delays=delays)))
+        assert result["delay_ns_12m5"] == pytest.approx(0.45)
+
+
+def test_repeats_are_averaged_and_their_spread_reported():
+    text = write_log(BUFD_R, BUFD_R, inputs=1)
+    # cycles 1 and 5 both run 0 after 1 (24 fJ): one 2 fJ up, the other 2 fJ down
+    text = text.replace("cycle 80n r 1 a=0 b=0 y=0 eclk=2.400000E-14", "cycle 80n r 1 a=0 b=0 y=0 eclk=2.600000E-14")
+    text = text.replace("cycle 80n r 5 a=0 b=0 y=0 eclk=2.400000E-14", "cycle 80n r 5 a=0 b=0 y=0 eclk=2.200000E-14")
+    result = energy.all_figures(energy.parse(text))
+    assert result["repeat_spread_fj_12m5"] == pytest.approx(4.0)
+    assert result["ned_12m5"] == pytest.approx(6 / 26)
+
+
+def test_two_input_cell_by_hand():
+    clock = {((1, 1), (0, 0)): 30.0}
+    result = energy.all_figures(energy.parse(write_log(clock, clock, inputs=2, function=lambda a, b: a & b)))
+    # fifteen transitions of 20 + 10 fJ and one of 30 + 10 fJ
+    assert result["ned_12m5"] == pytest.approx(10 / 30)
+    assert result["e_mean_fj_12m5"] == pytest.approx((15 * 30 + 40) / 16)
+    assert "repeat_spread_fj_12m5" not in result
+
+
+def test_every_frequency_gets_its_figures():
+    result = energy.all_figures(energy.parse(write_log(BUFD_R, BUFD_R, periods=("800n", "80n", "8n"))))
+    for tag in ("1m25", "12m5", "125m"):
+        assert f"ned_ratio_{tag}" in result and f"e_ratio_{tag}" in result and f"delay_ns_{tag}" in result
+
+
+# FAILURES
+
+def test_wrong_output_fails():
+    text = write_log(BUFD_R, BUFD_R).replace("cycle 80n s 3 a=1 b=0 y=1", "cycle 80n s 3 a=1 b=0 y=0", 1)
+    with pytest.raises(BenchError, match="wrong output in cycles \\[3\\]"):
+        energy.all_figures(energy.parse(text))
+
+
+def test_levels_are_the_worst_of_both_drives_in_both_orders():
+    for rails in ({"r": (1.9, 0.3), "s": (1.7, 0.1)}, {"r": (1.7, 0.1), "s": (1.9, 0.3)}):
+        result = energy.all_figures(energy.parse(write_log(BUFD_R, BUFD_R, rails=rails)))
+        assert result["high_v_12m5"] == pytest.approx(1.7)
+        assert result["low_v_12m5"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("rails", [(1.2, 0.99), (1.01, 0.8), (0.99, 0.2)],
+                         ids=["low rail just below half", "high rail just above half", "high rail just below half"])
+def test_rails_against_half_of_vdd(rails):
+    # vdd is 2 V, so 1 V tells a 1 from a 0
+    text = write_log(BUFD_R, BUFD_R, rails={"s": rails})
+    if rails[0] > 1.0 > rails[1]:
+        assert energy.all_figures(energy.parse(text))["low_v_12m5"] == pytest.approx(rails[1])
+    else:
+        with pytest.raises(BenchError, match="wrong output"):
+            energy.all_figures(energy.parse(text))
+
+
+def test_low_rail_just_above_half_fails():
+    with pytest.raises(BenchError, match="drive r: wrong output"):
+        energy.all_figures(energy.parse(write_log(BUFD_R, BUFD_R, rails={"r": (2.0, 1.01)})))
+
+
+def test_reference_with_wrong_output_fails():
+    text = write_log(BUFD_R, BUFD_R)
+    text = re.sub(r"(cycle 80n x 3 a=0 b=1 y=1 .*?) vy=\S+", r"\1 vy=0.99", text)
+    with pytest.raises(BenchError, match="drive x"):
+        energy.all_figures(energy.parse(text))
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: "",
+    lambda text: text.replace("bench cbspal_test inputs 1 vdd 2.0 cycles 17", ""),
+    lambda text: text.replace("eclk=", "eclk =", 1),
+    lambda text: text.replace("qdis=5.000000E-15", "qdis=five", 1),
+    lambda text: text.replace("delay=3.000000E-10", "delay=", 1),
+    lambda text: text + "Error: measure  delay  trig(TRIG) : out of interval\n",
+    lambda text: text + " meas tran delay trig v(pc1) val=1.65 rise=1 failed!\n",
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cycle 80n s 7 ")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cycle 80n x ")),
+    lambda text: text + "bench cbspal_test inputs 1 vdd 2.0 cycles 17\n",
+], ids=["empty", "no bench line", "spaced field", "word for number", "empty field", "ngspice error",
+        "failed measure", "missing cycle", "no reference", "two bench lines"])
+def test_garbled_output_fails(garble):
+    with pytest.raises(BenchError):
+        energy.all_figures(energy.parse(garble(write_log(BUFD_R, BUFD_R))))
+
+
+def test_missing_transition_fails():
+    # AB = 11 never follows 11 when the last cycle is cut
+    text = write_log(FLAT, FLAT, inputs=2).replace("cycles 17", "cycles 16")
+    text = "\n".join(line for line in text.splitlines() if " 16 a=" not in line)
+    with pytest.raises(BenchError, match="missing"):
+        energy.all_figures(energy.parse(text))
+
+
+def test_post_step_prints_figures(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(write_log(BUFD_R, BUFD_R))
+    assert energy.main([str(log)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ned_12m5"]) == pytest.approx(6 / 26, rel=1e-5)
+
+
+def test_post_step_withholds_a_frequency_with_wrong_output(tmp_path, capsys):
+    text = write_log(BUFD_R, BUFD_R, periods=("800n", "8n"))
+    text = text.replace("cycle 8n s 3 a=1 b=0 y=1", "cycle 8n s 3 a=1 b=0 y=0", 1)
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    assert energy.main([str(log)]) == 0
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    assert "ned_ratio_1m25" in printed
+    assert not [name for name in printed if name.endswith("_125m") and name != "wrong_cycles_125m"]
+    assert printed["wrong_cycles_125m"] == "1"
+    assert "wrong output in cycles [3]" in output.err
+
+
+def test_post_step_fails_on_a_missing_log(tmp_path, capsys):
+    assert energy.main([str(tmp_path / "run.log")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_post_step_without_signoff_dir_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert energy.main([]) == 1
+
+
+# HAND CALCULATIONS IN NGSPICE
+
+def run_deck(deck, tmp_path):
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+_fj) = (\S+)$", result.stdout, re.M)}
+
+
+def test_ramp_into_rc_dissipates_rc_over_t_of_cv2(cases, tmp_path):
+    figures = run_deck(cases / "energy" / "rc_ramp.sp", tmp_path)
+    hand = 2 * (10e3 * 10e-15 / 20e-9) * 10e-15 * 3.3 ** 2 / FEMTO  # two ramps
+    assert figures["e_cycle_fj"] == pytest.approx(hand, rel=0.05)
+
+
+def test_step_into_rc_draws_cv2_and_dissipates_half(cases, tmp_path):
+    figures = run_deck(cases / "energy" / "rc_step.sp", tmp_path)
+    cv2 = 10e-15 * 3.3 ** 2 / FEMTO
+    assert figures["e_drawn_fj"] == pytest.approx(cv2, rel=0.05)
+    assert figures["e_resistor_fj"] == pytest.approx(cv2 / 2, rel=0.05)
+    assert figures["e_vq_fj"] == pytest.approx(cv2, rel=0.05)

@@ -11,12 +11,13 @@ A cell library on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos) f
 | tap | NWell tie to VNW, substrate tie to VSS | drawn, DRC, LVS and abutment clean |
 | cbspal_and2d | Y = A & B, dual rail, SyAL split of paths | drawn, DRC, LVS and abutment clean, symcheck passes |
 | cbspal_xor2d | Y = A ^ B, dual rail | drawn, DRC, LVS and abutment clean, symcheck passes |
+| hv_xor2_x1 | Y = A ^ B, static | schematic only, the static reference of the energy benches |
 
-The row template is described in doc/template.md. Everything not built yet, and every figure not met yet, is listed in signoff/pending.
+The row template is described in "Row template" (doc/), and the energy benches with their results in "Energy, balance and delay of the CBSPAL cells" (doc/). Everything not built yet, and every figure not met yet, is listed in signoff/pending.
 
 ## Set-up
 
-The flow needs these tools on PATH, as they are on the project's machines: Magic 8.3.573 or newer, KLayout, ngspice, Python 3.11 and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `make setup` makes a virtual environment in build/venv and installs besize with numpy, scipy and klayout from PyPI. Both commands below run it first.
+The flow needs these tools on PATH, as they are on the project's machines: Magic 8.3.573 or newer, KLayout, ngspice, Python 3.11 and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `make setup` makes a virtual environment in build/venv and installs besize with numpy, scipy, klayout, pytest and matplotlib from PyPI. Both commands below run it first.
 
 `signoff` is the project's sign-off command and is needed to check the library. A run is signed off only when the last line it prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
@@ -27,7 +28,7 @@ The flow needs these tools on PATH, as they are on the project's machines: Magic
 | `make lib` | draws every cell into build/gds and writes build/lef/cbspal_hv.lef |
 | `make check` | runs the unit tests, extracts the CBSPAL cells and runs `besize symcheck` on each, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
 
-`besize draw [CELL ...]` and `besize lef [CELL ...]` are the steps behind `make lib`. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks on its schematic and on the netlist that `signoff extract` writes, and exits 1 when they are not balanced. `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss. The committed LEF in lib/lef must equal the one just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef.
+`besize draw [CELL ...]` and `besize lef [CELL ...]` are the steps behind `make lib`. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks on its schematic and on the netlist that `signoff extract` writes, and exits 1 when they are not balanced. `besize cell CELL [--corner tt] [--pc 12.5MHz] [--load 10f]` draws a CBSPAL cell, runs the kit's run_drc.py on it between two taps, extracts it and runs its energy bench at one frequency, then prints the energy of every transition with NED, NSD, delay and area and writes build/cell/CELL/report.json. The benches themselves (benches/energy_*.sp) run under `signoff run`, which judges the specification's rows at tt and ss. After a signoff run, `build/venv/bin/python benches/energy_report.py build/signoff/cbspal --name "..."` rewrites the table and plot of "Energy, balance and delay of the CBSPAL cells". `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss. The committed LEF in lib/lef must equal the one just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef.
 
 CI runs .ci/run, which checks that the tools are present and then runs `make lib` and `make check`.
 
@@ -52,9 +53,10 @@ Measured on 2026-12-19 from clean clones of commit a86c3da, with an empty HOME a
 | --- | --- |
 | cells/CELL/CELL.spice | schematic, the one source of device sizes |
 | cells/CELL/layout.py | placement and wiring recipe |
-| besize/ | device generator (Magic Tcl), placer, floorplan of the two-input CBSPAL cells, LEF writer, symcheck, command line |
+| besize/ | device generator (Magic Tcl), placer, floorplan of the two-input CBSPAL cells, LEF writer, symcheck, energy figures from the bench output, `besize cell`, command line |
 | lib/lef/ | committed LEF of the library |
 | signoff/ | signoff configuration, the locked limits and the pending list |
+| benches/ | energy, balance and delay decks of the CBSPAL cells, run by signoff, and the script that tabulates them |
 | benches/study/ | decks of one-off studies |
-| doc/ | template, design review, studies |
+| doc/ | template, energy benches, design review, studies |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
