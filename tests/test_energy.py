@@ -278,7 +278,7 @@ def run_deck(deck, tmp_path):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=environment,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    return {name: float(value) for name, value in re.findall(r"^(\w+_fj) = (\S+)$", result.stdout, re.M)}
+    return {name: float(value) for name, value in re.findall(r"^(\w+_(?:fj|ns)) = (\S+)$", result.stdout, re.M)}
 
 
 def test_ramp_into_rc_dissipates_rc_over_t_of_cv2(cases, tmp_path):
@@ -293,3 +293,9 @@ def test_step_into_rc_draws_cv2_and_dissipates_half(cases, tmp_path):
     assert figures["e_drawn_fj"] == pytest.approx(cv2, rel=0.05)
     assert figures["e_resistor_fj"] == pytest.approx(cv2 / 2, rel=0.05)
     assert figures["e_vq_fj"] == pytest.approx(cv2, rel=0.05)
+
+
+def test_rail_lags_a_slow_ramp_by_rc(cases, tmp_path):
+    # the bench's own measure: PC1 rising to the higher rail rising, both at half of VDD
+    figures = run_deck(cases / "energy" / "rc_delay.sp", tmp_path)
+    assert figures["delay_ns"] == pytest.approx(10e3 * 10e-15 * 1e9, rel=0.05)

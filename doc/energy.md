@@ -48,9 +48,9 @@ hv_xor2_x1 is a schematic only (cells/hv_xor2_x1/hv_xor2_x1.spice), not drawn. I
 
 The probe runs were at tt and 12.5 MHz only, on ideal input shapes, and changed capacitors in the netlist rather than the layout.
 
-## Checks of the energy integral
+## Checks of the energy integral and the delay
 
-tests/test_energy.py runs two decks of ideal elements (tests/cases/energy) through ngspice with the same sense-source integral as the benches, and compares them with a hand calculation within 5 %.
+tests/test_energy.py runs three decks of ideal elements (tests/cases/energy) through ngspice with the same sense-source integral and delay measure as the benches, and compares them with a hand calculation within 5 %.
 
 | case | hand | ngspice |
 | --- | --- | --- |
@@ -58,6 +58,7 @@ tests/test_energy.py runs two decks of ideal elements (tests/cases/energy) throu
 | the same charged by a 1 ps step to 3.3 V, drawn, C V^2 | 108.9 fJ | 108.7 fJ |
 | dissipated in the resistor, C V^2 / 2 | 54.45 fJ | 54.27 fJ |
 | V times the charge drawn, as E_dis is counted | 108.9 fJ | 108.9 fJ |
+| the same RC behind a 2 ns ramp beside a rail held at 0, PC1 to the higher rail at 50 %, RC | 0.100 ns | 0.100 ns |
 
 The NED, NSD, ratio and worst-drive code is tested on synthetic bench output with hand-calculated results, with each worst picked in both orders.
 
