@@ -63,14 +63,14 @@ def plot(benches, out, run_name):
             names = ["".join(map(str, row.previous[:bench.inputs])) + ">" +
                      "".join(map(str, row.current[:bench.inputs])) for row in rows]
             positions = [index + 0.4 * offset for index in range(len(rows))]
-            axis.bar(positions, [row.energy * 1e15 for row in rows], width=0.4, color=colour,
+            axis.bar(positions, [(row.energy - row.dis) * 1e15 for row in rows], width=0.4, color=colour,
                      label=energy.DRIVES[drive])
             axis.set_xticks([index + 0.2 for index in range(len(rows))], names, rotation=90, fontsize=7)
         axis.set_title(f"cbspal_{cell}, tt, 12.5 MHz", fontsize=9)
-        axis.set_ylabel("E per cycle (fJ)", fontsize=8)
+        axis.set_ylabel("E - E_dis per cycle (fJ)", fontsize=8)
         axis.tick_params(axis="y", labelsize=7)
     axes[0].legend(fontsize=7, loc="lower left")
-    figure.suptitle(f"Energy of each transition p>c, {run_name}", fontsize=9)
+    figure.suptitle(f"Energy less DIS of each transition p>c, {run_name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 

@@ -30,14 +30,47 @@ hv_xor2_x1 is a schematic only (cells/hv_xor2_x1/hv_xor2_x1.spice), not drawn. I
 ## Results
 
 <!-- energy table: written by benches/energy_report.py, do not edit by hand -->
+
+Made from the signoff run in a clean clone of commit ff721b0 (2026-12-19, 8 cores, 679 s). E is the mean over the transitions of the worse drive, in fJ.
+
+| cell | corner | frequency | mean E | E_dis | NED | NSD | NED ratio | energy ratio | delay ns |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| cbspal_bufd | tt | 1.25 MHz | 74.9 | 52.9 | 0.119 | 0.0455 | 0.098 | 1.26 | 0.145 |
+| cbspal_bufd | tt | 12.5 MHz | 81.9 | 53.0 | 0.107 | 0.0410 | 0.086 | 1.39 | 0.403 |
+| cbspal_bufd | tt | 125 MHz | 108.0 | 53.0 | 0.077 | 0.0305 | 0.062 | 1.84 | 0.372 |
+| cbspal_bufd | ss | 1.25 MHz | 62.7 | 42.8 | 0.107 | 0.0406 | 0.088 | 1.33 | 0.243 |
+| cbspal_bufd | ss | 12.5 MHz | 70.3 | 42.8 | 0.099 | 0.0380 | 0.080 | 1.50 | 0.995 |
+| cbspal_bufd | ss | 125 MHz | 100.6 | 42.7 | 0.065 | 0.0260 | 0.052 | 2.16 | 0.509 |
+| cbspal_and2d | tt | 1.25 MHz | 211.3 | 135.6 | 0.333 | 0.1790 | 0.277 | 3.57 | 0.219 |
+| cbspal_and2d | tt | 12.5 MHz | 220.5 | 135.5 | 0.303 | 0.1479 | 0.245 | 3.74 | 0.830 |
+| cbspal_and2d | tt | 125 MHz | 270.3 | 135.6 | 0.190 | 0.0768 | 0.153 | 4.61 | 0.537 |
+| cbspal_and2d | ss | 1.25 MHz | 171.9 | 109.3 | 0.340 | 0.1674 | 0.280 | 3.65 | 0.368 |
+| cbspal_and2d | ss | 12.5 MHz | 183.2 | 109.3 | 0.291 | 0.1322 | 0.236 | 3.91 | 1.550 |
+| cbspal_and2d | ss | 125 MHz | 258.8 | 110.4 | 0.141 | 0.0558 | 0.114 | 5.56 | 0.761 |
+| cbspal_xor2d | tt | 1.25 MHz | 224.9 | 140.9 | 0.159 | 0.0570 | 0.132 | 3.80 | 0.221 |
+| cbspal_xor2d | tt | 12.5 MHz | 232.4 | 140.8 | 0.110 | 0.0396 | 0.089 | 3.94 | 0.838 |
+| cbspal_xor2d | tt | 125 MHz | 279.4 | 140.7 | 0.062 | 0.0227 | 0.050 | 4.77 | 0.542 |
+| cbspal_xor2d | ss | 1.25 MHz | 181.3 | 113.7 | 0.141 | 0.0514 | 0.116 | 3.86 | 0.371 |
+| cbspal_xor2d | ss | 12.5 MHz | 191.5 | 113.6 | 0.092 | 0.0330 | 0.075 | 4.09 | 1.560 |
+| cbspal_xor2d | ss | 125 MHz | 264.9 | 115.4 | 0.072 | 0.0269 | 0.059 | 5.69 | 0.751 |
+
+| hv_xor2_x1 | corner | frequency | mean E | NED |
+| --- | --- | --- | --- | --- |
+| | tt | 1.25 MHz | 59.5 | 1.206 |
+| | tt | 12.5 MHz | 58.9 | 1.237 |
+| | tt | 125 MHz | 58.6 | 1.242 |
+| | ss | 1.25 MHz | 47.1 | 1.212 |
+| | ss | 12.5 MHz | 46.8 | 1.230 |
+| | ss | 125 MHz | 46.5 | 1.237 |
+
 <!-- end of energy table -->
 
-![Energy of each transition at tt and 12.5 MHz](energy_transitions.png)
+![E - E_dis of each transition at tt and 12.5 MHz](energy_transitions.png)
 
 ## Findings
 
 - DIS dominates the energy. At VDD it costs 52.9 fJ a cycle in cbspal_bufd and 135 to 141 fJ in the two-input cells, which have six M6 and a longer DIS track. That alone is 0.9 and 2.3 of the reference's mean, so no energy-ratio row can be met with DIS at VDD. The DIS study is not run yet.
-- cbspal_bufd meets its NED-ratio rows with little margin (0.098 at 1.25 MHz and tt). Its NED of 0.08 to 0.12 is E - E_dis, and it comes from a difference between its rails. Y_N has 0.275 fF more wiring to VNW than Y, from its run over the NWell to the gate of XM1, so E_vnw is +1.17 fJ when the high rail moves from Y_N to Y and -1.15 fJ the other way. Y has 0.50 fF more to F, from its level-7 run beside F's wire, and 0.27 fF more in all, so Y costs about 0.7 fJ more clock energy when it rises. A probe run read these capacitances from the extracted netlist and matched the E_vnw to 0.02 fJ by setting Y-VNW equal to Y_N-VNW.
+- cbspal_bufd meets its NED-ratio rows with little margin (0.098 at 1.25 MHz and tt). Its NED of 0.065 to 0.12 is E - E_dis, and it comes from a difference between its rails. Y_N has 0.275 fF more wiring to VNW than Y, from its run over the NWell to the gate of XM1, so E_vnw is +1.17 fJ when the high rail moves from Y_N to Y and -1.15 fJ the other way. Y has 0.50 fF more to F, from its level-7 run beside F's wire, and 0.27 fF more in all, so Y costs about 0.7 fJ more clock energy when it rises. A probe run read these capacitances from the extracted netlist and matched the E_vnw to 0.02 fJ by setting Y-VNW equal to Y_N-VNW.
 - cbspal_and2d fails its NED-ratio rows (0.11 to 0.28) because of the return-to-zero drive. With static inputs E_clock is 57 to 61 fJ for every vector. With return-to-zero inputs it is 74 to 106 fJ, most for AB = 01. Nearly all of the extra is PC1 in T3, while the inputs fall with PC1 at VDD, and it has two causes.
   - The A_N and B straps cross the latch on Metal2 levels 8 and 10, 0.22 um either side of the PC1 track (1.22 and 1.79 fF), while A and B_N have almost none. A falling input on such a strap takes C VDD^2 from PC1, and AB = 01 is the only vector where both fall. Without those capacitors the probe gave 63.7, 73.5, 73.8 and 62.4 fJ for AB = 00, 01, 10 and 11. The energy goes to the input sources, so the power clock's current carries the data. cbspal_xor2d has the same coupling, but on B and B_N alike, so it is balanced.
   - In T3 the footer is off, and the falling gates of the conducting path push F and the low inner nodes to about -0.44 V. For AB = 01 and 10 an inner node under the high rail is tied to F through an on device, and the off device above it (XN3A or XN4A) leaks about 2.7 fC from the high rail, which PC1 refills. AB = 00 and 11 have no such path. The schematic alone shows it (E_clock 50.7, 59.3, 59.3 and 50.7 fJ), so moving the straps would not meet the row. symcheck's three rules do not see it, because it is the off-on pattern under the rising output. This contradicts the rule of the power clock that a closing path disturbs nothing from T3 on. The leak shrinks when the inputs fall only to 1.2 V in T3, as a real previous stage's rail does, and disappears when they fall in T4.
@@ -64,10 +97,12 @@ The NED, NSD, ratio and worst-drive code is tested on synthetic bench output wit
 
 ## Faults
 
-| fault | row | clean | with the fault |
-| --- | --- | --- | --- |
-| no_m6_bufd | bufd_ned_ratio_12m5 | 0.086 tt, 0.080 ss | 0.744 at tt (besize cell on a patched copy) |
-| no_m6_xor2d | xor2d_ned_ratio_12m5 | 0.089 tt, 0.075 ss | 0.193 at tt (besize cell on a patched copy) |
-| ecrl_and2d_ned | and2d_ned_ratio_12m5 | 0.245 tt, fails already | not judged |
+The faults check of the same signoff run gave:
+
+| fault | row | clean, tt / ss | with the fault, tt / ss | verdict |
+| --- | --- | --- | --- | --- |
+| no_m6_bufd | bufd_ned_ratio_12m5 | 0.086 / 0.080 | 0.744 / 0.740 | caught |
+| no_m6_xor2d | xor2d_ned_ratio_12m5 | 0.089 / 0.075 | 0.193 / 0.182 | caught |
+| ecrl_and2d_ned | and2d_ned_ratio_12m5 | 0.245 / 0.236, fails already | not run | listed |
 
 The M6 on Y of cbspal_xor2d was expected to be backed up by an inner node's M6, but its loss still doubles NED at tt. ecrl_and2d_ned stays listed until cbspal_and2d meets its row.
