@@ -54,7 +54,7 @@ First review
      - Whole-library fault builds and a fixed 10 ps step at 1.25 MHz put two-core CI near two hours.
      - Serious
      - One-cell fault builds, a maximum step of T/4000, and stage times measured on all cores and on two.
-     - The README's stage table, measured on the first landing. Rows for characterisation, routing and faults are added as those stages exist.
+     - The README's stage table, measured on the first landing and again with the energy benches and the four faults (faults 334 s on 8 cores and 853 s on two, the whole signoff run 679 s and 1660 s). Rows for characterisation and routing are added as those stages exist.
    * - R9 Clear arcs from DIS
      - A rail follows PC1 down to about 1.2 V in T4, so a clear arc from DIS starts below 50 % or fights the latch.
      - Serious

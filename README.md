@@ -34,18 +34,21 @@ CI runs .ci/run, which checks that the tools are present and then runs `make lib
 
 ## Stage times
 
-Measured on 2026-12-19 from clean clones of commit a86c3da, with an empty HOME and no pip cache, and with a read-only copy of the shared folder beside the clone for signoff's lock check. The two-core column ran every stage under `taskset -c 0,1`. The whole of .ci/run, in separate clean clones of the same commit, took 93 s on all cores and 111 s on two, and ended SIGNOFF OPEN with every open item on signoff/pending.
+Measured on 2026-12-19 in clean clones with an empty HOME and no pip cache, and with a read-only copy of the shared folder beside the clone for signoff's lock check. The 8-core column is a clone of commit ff721b0, and the two-core column a clone of commit 2122d64 run under `taskset -c 0,1` (the two differ only in a test of the delay measure and in doc/). Each stage ran on its own, one after another. The whole of .ci/run, in another clean clone of ff721b0, took 836 s on all cores and ended SIGNOFF OPEN with every open item on signoff/pending. On two cores the stages add up to 1828 s, and .ci/run was not timed whole.
 
 | stage | 8 cores | 2 cores |
 | --- | --- | --- |
-| setup (venv and PyPI packages) | 37.3 s | 39.7 s |
-| draw all cells and write the LEF | 12.9 s | 12.3 s |
-| unit tests | 12.9 s | 11.7 s |
-| extract and symcheck the CBSPAL cells | 3.5 s | 4.3 s |
-| signoff run, extraction included | 28.2 s | 52.5 s |
-| of which the planted fault ecrl_and2d_sym | 5 s | 5 s |
+| setup (venv and PyPI packages) | 45.3 s | 43.0 s |
+| draw all cells and write the LEF | 15.5 s | 12.9 s |
+| unit tests, with one `besize cell` run | 110.3 s | 107.8 s |
+| extract and symcheck the CBSPAL cells | 3.6 s | 4.3 s |
+| signoff run, extraction included | 679 s | 1660 s |
+| of which the energy benches, 3 cells at tt and ss | 343 s | 805 s |
+| of which the four planted faults | 334 s | 853 s |
 | characterise tt and ss | not built | not built |
 | route addround4 | not built | not built |
+
+On two cores signoff's drc and abutment checks took 215 s and 225 s, against 14 s and 20 s on 8 cores. We take that to be the six bench sessions, which signoff starts side by side, holding both cores.
 
 ## Layout of the repository
 

@@ -70,7 +70,7 @@ Made from the signoff run in a clean clone of commit ff721b0 (2026-12-19, 8 core
 ## Findings
 
 - DIS dominates the energy. At VDD it costs 52.9 fJ a cycle in cbspal_bufd and 135 to 141 fJ in the two-input cells, which have six M6 and a longer DIS track. That alone is 0.9 and 2.3 of the reference's mean, so no energy-ratio row can be met with DIS at VDD. The DIS study is not run yet.
-- cbspal_bufd meets its NED-ratio rows with little margin (0.098 at 1.25 MHz and tt). Its NED of 0.065 to 0.12 is E - E_dis, and it comes from a difference between its rails. Y_N has 0.275 fF more wiring to VNW than Y, from its run over the NWell to the gate of XM1, so E_vnw is +1.17 fJ when the high rail moves from Y_N to Y and -1.15 fJ the other way. Y has 0.50 fF more to F, from its level-7 run beside F's wire, and 0.27 fF more in all, so Y costs about 0.7 fJ more clock energy when it rises. A probe run read these capacitances from the extracted netlist and matched the E_vnw to 0.02 fJ by setting Y-VNW equal to Y_N-VNW.
+- cbspal_bufd meets its NED-ratio rows with little margin (0.098 at 1.25 MHz and tt). Its NED of 0.065 to 0.12 is E - E_dis, and it comes from a difference between its rails. Y_N has 0.275 fF more wiring to VNW than Y, from its run over the NWell to the gate of XM1, so E_vnw is +1.17 fJ when the high rail moves from Y_N to Y and -1.15 fJ the other way. Y has 0.50 fF more to F, from its level-7 run beside F's wire, and 0.27 fF more in all, so Y costs about 0.7 fJ more clock energy when it rises. The capacitances are read from the extracted netlist, and setting Y-VNW equal to Y_N-VNW there takes E_vnw below 0.03 fJ.
 - cbspal_and2d fails its NED-ratio rows (0.11 to 0.28) because of the return-to-zero drive. With static inputs E_clock is 57 to 61 fJ for every vector. With return-to-zero inputs it is 74 to 106 fJ, most for AB = 01. Nearly all of the extra is PC1 in T3, while the inputs fall with PC1 at VDD, and it has two causes.
   - The A_N and B straps cross the latch on Metal2 levels 8 and 10, 0.22 um either side of the PC1 track (1.22 and 1.79 fF), while A and B_N have almost none. A falling input on such a strap takes C VDD^2 from PC1, and AB = 01 is the only vector where both fall. Without those capacitors the probe gave 63.7, 73.5, 73.8 and 62.4 fJ for AB = 00, 01, 10 and 11. The energy goes to the input sources, so the power clock's current carries the data. cbspal_xor2d has the same coupling, but on B and B_N alike, so it is balanced.
   - In T3 the footer is off, and the falling gates of the conducting path push F and the low inner nodes to about -0.44 V. For AB = 01 and 10 an inner node under the high rail is tied to F through an on device, and the off device above it (XN3A or XN4A) leaks about 2.7 fC from the high rail, which PC1 refills. AB = 00 and 11 have no such path. The schematic alone shows it (E_clock 50.7, 59.3, 59.3 and 50.7 fJ), so moving the straps would not meet the row. symcheck's three rules do not see it, because it is the off-on pattern under the rising output. This contradicts the rule of the power clock that a closing path disturbs nothing from T3 on. The leak shrinks when the inputs fall only to 1.2 V in T3, as a real previous stage's rail does, and disappears when they fall in T4.
@@ -79,7 +79,7 @@ Made from the signoff run in a clean clone of commit ff721b0 (2026-12-19, 8 core
 - At 125 MHz and ss the low rail of the two-input cells with static inputs is at 0.82 to 0.83 V in mid T3, a quarter of VDD. It is below half of VDD, so it counts as a 0, but signoff's logic check asks for 10 % of the rail.
 - ngspice's noise is small beside these figures. The four repeats of each cbspal_bufd transition differ by at most 0.065 fJ, under 1e-3 of E.
 
-The probe runs were at tt and 12.5 MHz only, on ideal input shapes, and changed capacitors in the netlist rather than the layout.
+The causes above come from probe decks that were run once on 2026-12-19 and are not committed. They ran the extracted netlists of commit ff721b0 at tt and 12.5 MHz only, with ideal input shapes, split E_clock by source and quarter, and changed capacitors in the netlist rather than the layout.
 
 ## Checks of the energy integral and the delay
 
