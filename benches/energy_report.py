@@ -23,6 +23,7 @@ def load(run_dir):
 
 
 def table(benches, run_name):
+    figures = {key: energy.all_figures(bench) for key, bench in benches.items()}
     lines = [BEGIN, "",
              f"Made from {run_name}. E is the mean over the transitions of the worse drive, in fJ.", "",
              "| cell | corner | frequency | mean E | E_dis | NED | NSD | NED ratio | energy ratio | delay ns |",
@@ -30,21 +31,19 @@ def table(benches, run_name):
     for (cell, corner), bench in benches.items():
         for period in bench.periods:
             tag = energy.label(period)
-            figures = energy.figures(bench, period)
+            found = {name.removesuffix(f"_{tag}"): value for name, value in figures[(cell, corner)].items()
+                     if name.endswith(f"_{tag}")}
             lines.append(
-                f"| cbspal_{cell} | {corner} | {tag.replace('m', '.').rstrip('.')} MHz "
-                f"| {figures[f'e_mean_fj_{tag}']:.1f} | {figures[f'e_dis_fj_{tag}']:.1f} "
-                f"| {figures[f'ned_{tag}']:.3f} | {figures[f'nsd_{tag}']:.4f} "
-                f"| {figures[f'ned_ratio_{tag}']:.3f} | {figures[f'e_ratio_{tag}']:.2f} "
-                f"| {figures[f'delay_ns_{tag}']:.3f} |")
+                f"| cbspal_{cell} | {corner} | {1e-6 / period:g} MHz "
+                f"| {found['e_mean_fj']:.1f} | {found['e_dis_fj']:.1f} | {found['ned']:.3f} | {found['nsd']:.4f} "
+                f"| {found['ned_ratio']:.3f} | {found['e_ratio']:.2f} | {found['delay_ns']:.3f} |")
     lines += ["", "| hv_xor2_x1 | corner | frequency | mean E | NED |", "| --- | --- | --- | --- | --- |"]
     for corner in CORNERS:
-        bench = benches[("bufd", corner)]
-        for period in bench.periods:
+        for period in benches[("bufd", corner)].periods:
             tag = energy.label(period)
-            figures = energy.figures(bench, period)
-            lines.append(f"| | {corner} | {tag.replace('m', '.').rstrip('.')} MHz "
-                         f"| {figures[f'reference_e_mean_fj_{tag}']:.1f} | {figures[f'reference_ned_{tag}']:.3f} |")
+            found = figures[("bufd", corner)]
+            lines.append(f"| | {corner} | {1e-6 / period:g} MHz "
+                         f"| {found[f'reference_e_mean_fj_{tag}']:.1f} | {found[f'reference_ned_{tag}']:.3f} |")
     return "\n".join(lines + ["", END])
 
 

@@ -16,6 +16,7 @@ import klayout.rdb as rdb
 from . import energy
 from . import template as T
 from .layout import build
+from .output import write_text
 
 LIMITS = Path("signoff/cbspal.limits.toml")
 CONFIG = Path("signoff/cbspal.toml")
@@ -203,22 +204,15 @@ def area(cell, gds_dir):
     return round(box.width() * layout.dbu * box.height() * layout.dbu, 4)
 
 
-def write_json(path, content):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".json.partial")
-    partial.write_text(json.dumps(content, indent=1) + "\n")
-    partial.replace(path)
-
-
 def run(cell, corner_name, hertz, cload, pdk_root=None, out=print):
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     table = corners()
     if corner_name not in table:
         raise UsageError(f"unknown corner {corner_name}, the specification has {', '.join(table)}")
     corner = table[corner_name]
-    deck = bench_deck(cell)
     if not (Path("cells") / cell / "layout.py").is_file():
         raise UsageError(f"unknown cell {cell}")
+    deck = bench_deck(cell)
     period = 1 / hertz
     run_dir = Path("build/run/cell") / cell / corner.name
 
@@ -258,7 +252,7 @@ def run(cell, corner_name, hertz, cload, pdk_root=None, out=print):
              "delay_ns": row.delay * 1e9, "repeats": row.repeats}
             for drive in energy.DRIVES for row in rows[drive]],
     }
-    write_json(Path("build/cell") / cell / "report.json", report)
+    write_text(Path("build/cell") / cell / "report.json", json.dumps(report, indent=1) + "\n")
     print_report(report, out)
     return report
 

@@ -65,7 +65,6 @@ def measure_cell(args):
     try:
         hertz = cellrun.frequency(args.pc)
         cload = cellrun.load(args.load)
-        chosen([args.cell])
         report = cellrun.run(args.cell, args.corner, hertz, cload)
     except cellrun.UsageError as error:
         print(f"besize: {error}", file=sys.stderr)

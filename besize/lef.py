@@ -1,10 +1,10 @@
-import os
 from pathlib import Path
 
 import klayout.db as db
 
 from . import template as T
 from .netlist import read
+from .output import write_text
 
 SITE = "cbspal_site"
 POWER = {"VNW": "POWER", "VSS": "GROUND"}
@@ -134,10 +134,4 @@ def library(cells, gds_dir="build/gds", cells_dir="cells"):
 
 
 def write(cells, path="build/lef/cbspal_hv.lef", **dirs):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    content = library(cells, **dirs)
-    temp = path.with_name(f".{os.getpid()}.{path.name}")
-    temp.write_text(content)
-    temp.replace(path)
-    return path
+    return write_text(path, library(cells, **dirs))

@@ -114,7 +114,7 @@ Cases 3 and 4 were simulated on the extracted cbspal_bufd at 12.5 MHz and 10 fF 
      - The case holds. The DIS source shows 0.16 fJ of v times i over a period, but delivers 15.7 fC on its rising edge, 51.9 fJ at 3.3 V, against a mean cycle energy of 26.8 fJ. About 1.65 fF of the 4.8 fF it drives is coupling to the PC3 track next to it.
      - Holds, fixed in the benches
      - The energy figure counts DIS as VDD times the charge it delivers on its rising edge, with no credit for returned charge, and the 0.5 limit stays. The sizing of M6 and the spacing of the DIS track are to be judged against that figure.
-     - The energy benches count E_dis so, and tests/test_energy.py checks V times Q on an ideal 10 fF charged by a step (108.9 fJ by hand and in ngspice). The energy-ratio rows fail with it (``cbspal:spec:*_e_ratio_*``), and the DIS study is ``project:study:dis_energy``.
+     - The energy benches count E_dis so, and tests/test_energy.py checks V times Q on an ideal 10 fF charged by a step (108.9 fJ as C V^2, and in ngspice). The energy-ratio rows fail with it (``cbspal:spec:*_e_ratio_*``), and the DIS study is ``project:study:dis_energy``.
 
 Second reading and clock rows
 -----------------------------
