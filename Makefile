@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.py))))
 CBSPAL := $(filter cbspal_%,$(CELLS))
 
-.PHONY: setup lib check test symcheck signoff extract study clean
+.PHONY: setup lib check test symcheck setuphold signoff extract study clean
 
 setup: $(VENV)/.installed
 
@@ -16,7 +16,7 @@ $(VENV)/.installed: pyproject.toml
 
 lib: setup
 	$(BIN)/besize draw $(CELLS)
-	$(BIN)/besize lef $(CELLS)
+	$(BIN)/besize lib --corners tt,ss $(CELLS)
 
 test: setup
 	$(BIN)/python -m pytest -q
@@ -34,11 +34,14 @@ signoff:
 	signoff run signoff/cbspal.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: test symcheck signoff
+setuphold: setup
+	$(BIN)/besize setuphold --corners tt,ss
+
+check: test symcheck setuphold signoff
 
 study: lib
 	signoff extract signoff/cbspal.toml cbspal_bufd
 	benches/study/run.sh build/extracted/cbspal_bufd.spice
 
 clean:
-	rm -rf build/gds build/lef build/run build/extracted build/signoff
+	rm -rf build/gds build/lef build/lib build/verilog build/run build/extracted build/signoff

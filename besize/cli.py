@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import cell as cellrun
+from . import library, setuphold
 from . import lef, symcheck
 from .devices import DeviceError
 from .layout import LayoutError, build
@@ -78,6 +79,38 @@ def measure_cell(args):
     return 0
 
 
+def characterise(args):
+    corner_names = [name.strip() for name in args.corners.split(",") if name.strip()]
+    try:
+        if not corner_names:
+            raise cellrun.UsageError("no corner given")
+        if args.jobs is not None and args.jobs < 1:
+            raise cellrun.UsageError(f"--jobs {args.jobs} must be at least 1")
+        library.run(chosen(args.cells), corner_names, args.jobs)
+    except cellrun.UsageError as error:
+        print(f"besize: {error}", file=sys.stderr)
+        return 2
+    except cellrun.CellError as error:
+        print(f"besize: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def check_constraints(args):
+    corner_names = [name.strip() for name in args.corners.split(",") if name.strip()]
+    try:
+        if not corner_names:
+            raise cellrun.UsageError("no corner given")
+        failures = setuphold.run(corner_names, args.lib_dir, args.jobs)
+    except cellrun.UsageError as error:
+        print(f"besize: {error}", file=sys.stderr)
+        return 2
+    except cellrun.CellError as error:
+        print(f"besize: {error}", file=sys.stderr)
+        return 1
+    return 1 if failures else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="besize", description="Draw and characterise the cbspal_hv cells.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -98,6 +131,16 @@ def main(argv=None):
     command.add_argument("--pc", default="12.5MHz", help="power-clock frequency, with its unit")
     command.add_argument("--load", default="10f", help="capacitance on each rail, as 10f")
     command.set_defaults(run=measure_cell)
+    command = commands.add_parser("lib", help="characterise the cells, write Liberty, LEF and Verilog")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--corners", default="tt,ss")
+    command.add_argument("--jobs", type=int, help="parallel ngspice runs, one thread each (default: every core)")
+    command.set_defaults(run=characterise)
+    command = commands.add_parser("setuphold", help="run each CBSPAL cell at its Liberty setup and hold, and 30 %% short")
+    command.add_argument("--corners", default="tt,ss")
+    command.add_argument("--lib-dir", default="lib/liberty")
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(run=check_constraints)
     args = parser.parse_args(argv)
     try:
         status = args.run(args)

@@ -59,12 +59,12 @@ First review
      - A rail follows PC1 down to about 1.2 V in T4, so a clear arc from DIS starts below 50 % or fights the latch.
      - Serious
      - Clear on ``!PC1``, output levels given by ``levels``, PC3 and DIS held by ``when``.
-     - Not built. ``cbspal:liberty``, ``cbspal:arcs``, ``cbspal:logic``.
+     - signoff's logic and liberty pass for the five cells at tt and ss, and its arcs pass but for the fall slews of the clear arcs, whose swing has no settled end (``cbspal:arcs:cbspal_*/*/slew/PC1-*/fall``, a 'tool:' row) and one clear delay at a 40 ns ramp.
    * - R10 Slew index
      - Indexing PC1 by the whole ramp makes signoff drive a 3.33 ns ramp for a 2 ns index, so every delay misses by about 20 %.
      - Serious
      - Indices are 20 % to 80 % times, so a 2 ns ramp is the 1.2 ns point.
-     - Not built. ``cbspal:arcs``, ``project:command:besize_lib``.
+     - signoff's arcs, which drive a 2 ns straight ramp for the 1.2 ns index and agree with our rising-edge tables within 5 %.
    * - Bufd legal vectors
      - cbspal_bufd has no B pins, so the two-input legal expression does not apply.
      - Minor
@@ -144,7 +144,7 @@ R11 to R15 come from the reading of the plan as changed for S1 to S4, and R16 to
      - The high rail stops following PC1 near \|Vtp\|, about 1.2 V, so a bench 30 % short of a T/8 hold finds no failure. The first rule also forbade a previous stage still rising 0.5 ns into T2, though the latch turns on only 0.73 ns into T2.
      - Serious
      - No input rises while PC1 is above \|Vtp\|. Setup and hold are measured by energy, and a rise fails when an output flips or E exceeds twice its mean.
-     - Not built. Our setup and hold bench, which must find the failure 30 % short. Held by ``project:review:static_input_timing`` and ``project:bench:setup_hold``.
+     - ``besize setuphold``, which runs every CBSPAL cell at its Liberty setup and hold at 125 MHz and 30 % short of them. Three cases of cbspal_bufd at ss are listed misses (``project:setuphold:*``), and hold at 125 MHz reaches the start of T3 without a violation (``project:review:static_input_timing``).
    * - R14 Pair tolerance
      - At 125 MHz the ramp loss grows with C squared, so a 5 % difference within a rail pair moves the buffer's energy by about 8 %, most of the NED row.
      - Serious

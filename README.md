@@ -25,10 +25,10 @@ The flow needs these tools on PATH, as they are on the project's machines: Magic
 
 | command | does |
 | --- | --- |
-| `make lib` | draws every cell into build/gds and writes build/lef/cbspal_hv.lef |
-| `make check` | runs the unit tests, extracts the CBSPAL cells and runs `besize symcheck` on each, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
+| `make lib` | draws every cell into build/gds, then `besize lib --corners tt,ss` extracts and characterises them and writes build/lib, build/verilog and build/lef |
+| `make check` | runs the unit tests, extracts the CBSPAL cells and runs `besize symcheck` on each, runs `besize setuphold --corners tt,ss`, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
 
-`besize draw [CELL ...]` and `besize lef [CELL ...]` are the steps behind `make lib`. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks on its schematic and on the netlist that `signoff extract` writes, and exits 1 when they are not balanced. `besize cell CELL [--corner tt] [--pc 12.5MHz] [--load 10f]` draws a CBSPAL cell, runs the kit's run_drc.py on it between two taps, extracts it and runs its energy bench at one frequency, then prints the energy of every transition with NED, NSD, delay and area and writes build/cell/CELL/report.json. The benches themselves (benches/energy_*.sp) run under `signoff run`, which judges the specification's rows at tt and ss. After a signoff run, `build/venv/bin/python benches/energy_report.py build/signoff/cbspal --name "..."` rewrites the table and plot of "Energy, balance and delay of the CBSPAL cells". `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss. The committed LEF in lib/lef must equal the one just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef.
+`besize draw [CELL ...]` and `besize lib [CELL ...] [--corners tt,ss] [--jobs N]` are the steps behind `make lib`, and `besize lef [CELL ...]` writes the LEF alone. `besize lib` characterises on the netlists of `signoff extract`, with one ngspice run per core, and writes the Liberty file of each corner, one Verilog model per cell and the LEF ("Liberty and Verilog views" in doc/). `besize setuphold` runs each CBSPAL cell at its Liberty setup and hold and 30 % short of them, and exits 1 unless each case works at the value and is disturbed short of it, or is listed in signoff/pending. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks on its schematic and on the netlist that `signoff extract` writes, and exits 1 when they are not balanced. `besize cell CELL [--corner tt] [--pc 12.5MHz] [--load 10f]` draws a CBSPAL cell, runs the kit's run_drc.py on it between two taps, extracts it and runs its energy bench at one frequency, then prints the energy of every transition with NED, NSD, delay and area and writes build/cell/CELL/report.json. The benches themselves (benches/energy_*.sp) run under `signoff run`, which judges the specification's rows at tt and ss. After a signoff run, `build/venv/bin/python benches/energy_report.py build/signoff/cbspal --name "..."` rewrites the table and plot of "Energy, balance and delay of the CBSPAL cells". `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss. The committed LEF, Liberty and Verilog views in lib/ must equal the ones just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef, build/lib/*.lib to lib/liberty and build/verilog/*.v to lib/verilog. `build/venv/bin/python benches/kit_comparison.py` rewrites the table of "hv_inv_x1 against the kit's sg13g2_inv_1" from the committed Liberty files.
 
 CI runs .ci/run, which checks that the tools are present and then runs `make lib` and `make check`.
 
@@ -45,8 +45,11 @@ Measured on 2026-12-19 in clean clones with an empty HOME and no pip cache, and 
 | signoff run, extraction included | 679 s | 1660 s |
 | of which the energy benches, 3 cells at tt and ss | 343 s | 805 s |
 | of which the four planted faults | 334 s | 853 s |
-| characterise tt and ss | not built | not built |
+| characterise tt and ss (`besize lib`) | 445 s | not measured |
+| setup and hold bench (`besize setuphold`, 4 jobs) | 114 s | not measured |
 | route addround4 | not built | not built |
+
+The two new rows were measured on 2026-12-20 in the working tree, on 8 cores, before the commit that adds them: `besize lib` took 445 s (54 min of ngspice over all cores, of which the setup and hold search is about 5 min of wall time) and `besize setuphold --jobs 4` 114 s. They were not measured on two cores. From the 54 min of ngspice we expect roughly half an hour there, which is an estimate and not a run.
 
 On two cores signoff's drc and abutment checks took 215 s and 225 s, against 14 s and 20 s on 8 cores. We take that to be the six bench sessions, which signoff starts side by side, holding both cores.
 
@@ -56,10 +59,10 @@ On two cores signoff's drc and abutment checks took 215 s and 225 s, against 14 
 | --- | --- |
 | cells/CELL/CELL.spice | schematic, the one source of device sizes |
 | cells/CELL/layout.py | placement and wiring recipe |
-| besize/ | device generator (Magic Tcl), placer, floorplan of the two-input CBSPAL cells, LEF writer, symcheck, energy figures from the bench output, `besize cell`, command line |
-| lib/lef/ | committed LEF of the library |
+| besize/ | device generator (Magic Tcl), placer, floorplan of the two-input CBSPAL cells, LEF writer, symcheck, energy figures from the bench output, `besize cell`, characterisation, Liberty and Verilog writers, setup and hold search and bench, command line |
+| lib/lef/, lib/liberty/, lib/verilog/ | committed LEF, Liberty and Verilog views, written by `besize lib` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
-| benches/ | energy, balance and delay decks of the CBSPAL cells, run by signoff, and the script that tabulates them |
+| benches/ | energy, balance and delay decks of the CBSPAL cells, run by signoff, the script that tabulates them, and the comparison with the kit's inverter |
 | benches/study/ | decks of one-off studies |
 | doc/ | template, energy benches, design review, studies |
 | tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |

@@ -1,0 +1,44 @@
+# Liberty and Verilog views
+
+`besize lib --corners tt,ss` extracts every cell with `signoff extract`, characterises it on that netlist with ngspice and writes one Liberty library per corner, one Verilog module per cell and the LEF. The committed copies are in lib/liberty, lib/verilog and lib/lef, and signoff's rebuilt check compares them with a fresh build on every run. The ngspice runs are spread over every core (`--jobs N`), one thread each, with one run folder per job under build/run/lib.
+
+| corner | library | VDD | temperature |
+| --- | --- | --- | --- |
+| tt | cbspal_hv_tt_3p30V_25C | 3.3 V | 25 C |
+| ss | cbspal_hv_ss_3p00V_125C | 3.0 V | 125 C |
+
+Units and thresholds follow the kit's libraries: ns, pF, V, uA and pW, 50 % delay thresholds and 20 % to 80 % slews. Every transition index is a 20 % to 80 % time of a straight ramp, so a slew of 1.2 ns is the 2 ns PC1 ramp of 125 MHz.
+
+## CBSPAL cells
+
+A CBSPAL cell is modelled as two flip-flops clocked by PC1, one per rail, with next states that read both rails of every input and a clear on `!PC1`.
+
+| cell | Y | Y_N |
+| --- | --- | --- |
+| cbspal_bufd | A | A_N |
+| cbspal_and2d | A&B | A_N\|B_N |
+| cbspal_xor2d | (A&B_N)\|(A_N&B) | (A&B)\|(A_N&B_N) |
+
+Each rail has a `rising_edge` arc and a `clear` arc from PC1, both with `when : "PC3&!DIS"`. The tables index the PC1 slew from 0.06 to 120 ns and the load from 2 to 50 fF (30 fF for the two-input cells, see below). A delay is the slowest over every input vector that makes that rail rise and over the two side states of the other rail (no load and 2 fF), which is how signoff's arcs check picks its worst case. A rising rail's slew is taken over its swing from the value at the start of the PC1 edge to VDD. A falling rail never reaches 0 V by itself: it follows PC1 to about 1.2 V and then creeps down for microseconds. Its slew is therefore taken over the swing that ends one vector step (2 ns, `step_ns` in signoff/cbspal.toml) and half a ramp after PC1 reaches 0, which is where signoff's arcs read it.
+
+Internal power is the energy that VNW gives while the rail rises (rise_power) and falls (fall_power), as Liberty counts a cell's internal energy from its supply pins. The energy that the power clock delivers and recovers flows through PC1, whose pin capacitance (charge over swing at the least load, rise and fall separately) includes the rail it charges. Liberty can't express the recovery of a power-clock generator, so the cycle energy of the specification stays with the energy benches ("Energy, balance and delay of the CBSPAL cells").
+
+Leakage is given for every legal input vector with PC1 high and low, PC3 high and DIS low, each from an operating point of all sources.
+
+The data pins carry `setup_rising` and `hold_falling` arcs. They are found by bisection (seven steps) with the power-clock waveforms of the Power clock rules and 10 fF per rail. A step is a violation when a rail is on the wrong side of VDD/2 in mid T3 or at the end of T3, or when the cycle costs more than twice the mean energy of the same cycle with the data in T1. Setup is searched half a ramp either side of PC1's 50 % point on its rise. Hold is searched from the start of T3 to half a ramp after PC1's 50 % point on its fall, because a rail that changes in T3 still meets the held outputs. The tables hold the last passing step, over PC1 slews of 1.2, 12 and 120 ns and data slews of 0.06 and 0.6 ns. A rise constraint of A is the pair's rise, which is the fall constraint of A_N.
+
+The Verilog model evaluates on the rising edge of PC1 unless DIS is high, and clears both rails on the falling edge of PC1 and on the rising edge of DIS. Its specify delays and limits are the Liberty figures of the tt library at the 125 MHz point (PC1 slew 1.2 ns, 10 fF, data slew 0.06 ns), the worse of rise and fall for a limit.
+
+## Static cells
+
+hv_inv_x1 has the usual combinational arc, internal power from VNW less the load's CV² and less leakage, pin capacitance and leakage per state. The tap has area only, with dont_touch and dont_use.
+
+## Setup and hold bench
+
+signoff does not simulate constraints of a cell with `vectors`, so `besize setuphold --corners tt,ss` runs each CBSPAL cell at the Liberty setup and hold of the 125 MHz column and again 30 % short of it (the value less 30 % of its magnitude). A case passes when the cell works at the Liberty value and is disturbed 30 % short of it, both by the criterion above. Cases that do not are listed in signoff/pending under project:setuphold and are reported as listed misses. A listed case that passes fails the bench until its row is removed.
+
+## Findings
+
+- At ss, a PC1 ramp of 0.4 ns or less with 40 fF on the rising rail of cbspal_and2d or cbspal_xor2d lets the other rail's pMOS beat the series pull-down (two 1 um nMOS against a 2 um pMOS), and the latch settles wrong (Y_N held at 2.3 V). 30 fF works at every slew. The two-input cells therefore have max_capacitance 0.03 pF, and their tables stop there.
+- With the energy criterion, hold at 125 MHz is limited by the search bracket, not by a violation. A rail that changes at the start of T3 costs less than twice the mean energy and leaves the outputs right. The Liberty value is then the start of T3, and the 30 % short case lies in T2.
+- Setup at 125 MHz is negative (about -0.25 ns at tt): a rail may still rise a quarter of a nanosecond after PC1's 50 % point, because the latch commits only some time after PC1 passes |Vtp|.
