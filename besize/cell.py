@@ -120,22 +120,28 @@ def assemble(deck, corner, netlist, period, cload, pdk_root):
     return "\n".join(header + body) + "\n"
 
 
-def simulate(text, run_dir, deck_name, pdk_root):
+def ngspice(text, run_dir, deck_name, pdk_root, minutes=NGSPICE_MINUTES):
+    """Run a deck in its own folder with the kit's .spiceinit; returns the log's path."""
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
     (run_dir / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root))
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
     log = run_dir / "run.log"
     try:
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, env=environment, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=NGSPICE_MINUTES * 60)
+                                    stderr=subprocess.STDOUT, timeout=minutes * 60)
     except FileNotFoundError as error:
         raise CellError("ngspice is not on PATH") from error
     except subprocess.TimeoutExpired as error:
-        raise CellError(f"{deck_name}: ngspice ran past {NGSPICE_MINUTES} minutes, see {log}") from error
+        raise CellError(f"{deck_name}: ngspice ran past {minutes} minutes, see {log}") from error
     if result.returncode:
         raise CellError(f"{deck_name}: ngspice exited {result.returncode}, see {log}")
+    return log
+
+
+def simulate(text, run_dir, deck_name, pdk_root):
+    log = ngspice(text, run_dir, deck_name, pdk_root)
     try:
         return energy.read(log)
     except energy.BenchError as error:

@@ -3,14 +3,12 @@
 import itertools
 import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import waveform as W
-from .cell import CellError, corners
+from .cell import CellError, corners, ngspice
 
 EXTRACTED = Path("build/extracted")
 RUN_DIR = Path("build/run/lib")
@@ -253,20 +251,9 @@ def simulate(text, run_dir, pdk_root):
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.txt"):
         old.unlink()
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")
-    (run_dir / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
-    log = run_dir / "run.log"
-    try:
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, env=environment, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=NGSPICE_MINUTES * 60)
-    except FileNotFoundError as error:
-        raise CellError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise CellError(f"{run_dir / 'run.sp'}: ngspice ran past {NGSPICE_MINUTES} minutes") from error
+    log = ngspice(text, run_dir, run_dir / "run.sp", pdk_root, NGSPICE_MINUTES)
     text = log.read_text(errors="replace")
-    if result.returncode or re.search(r"^\s*Error\b|simulation\(s\) aborted|doAnalyses", text, re.M):
+    if re.search(r"^\s*Error\b|simulation\(s\) aborted|doAnalyses", text, re.M):
         raise CellError(f"{run_dir / 'run.sp'}: ngspice failed, see {log}")
     return text
 

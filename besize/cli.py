@@ -79,36 +79,36 @@ def measure_cell(args):
     return 0
 
 
-def characterise(args):
-    corner_names = [name.strip() for name in args.corners.split(",") if name.strip()]
+def corner_list(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    if not names:
+        raise cellrun.UsageError("no corner given")
+    return names
+
+
+def guarded(action):
+    """Exit 2 on a bad argument, 1 on a run that gave no figure."""
     try:
-        if not corner_names:
-            raise cellrun.UsageError("no corner given")
-        if args.jobs is not None and args.jobs < 1:
-            raise cellrun.UsageError(f"--jobs {args.jobs} must be at least 1")
-        library.run(chosen(args.cells), corner_names, args.jobs)
+        return action()
     except cellrun.UsageError as error:
         print(f"besize: {error}", file=sys.stderr)
         return 2
     except cellrun.CellError as error:
         print(f"besize: {error}", file=sys.stderr)
         return 1
-    return 0
+
+
+def characterise(args):
+    def action():
+        if args.jobs is not None and args.jobs < 1:
+            raise cellrun.UsageError(f"--jobs {args.jobs} must be at least 1")
+        library.run(chosen(args.cells), corner_list(args.corners), args.jobs)
+        return 0
+    return guarded(action)
 
 
 def check_constraints(args):
-    corner_names = [name.strip() for name in args.corners.split(",") if name.strip()]
-    try:
-        if not corner_names:
-            raise cellrun.UsageError("no corner given")
-        failures = setuphold.run(corner_names, args.lib_dir, args.jobs)
-    except cellrun.UsageError as error:
-        print(f"besize: {error}", file=sys.stderr)
-        return 2
-    except cellrun.CellError as error:
-        print(f"besize: {error}", file=sys.stderr)
-        return 1
-    return 1 if failures else 0
+    return guarded(lambda: 1 if setuphold.run(corner_list(args.corners), args.lib_dir, args.jobs) else 0)
 
 
 def main(argv=None):
