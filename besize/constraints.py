@@ -1,8 +1,8 @@
 """Setup and hold of the CBSPAL data pins, judged by the energy criterion of the power clock rules.
 
 A data rail that rises while PC1 is above |Vtp| flips the latch or dumps the high rail. A case is a
-violation when the output in mid T3 is wrong or the cycle costs more than twice the mean energy of
-the same cycle with the data in time.
+violation when an output is wrong in mid T3 or at its end, or when the cycle costs more than twice the
+mean energy of the same cycle with the data in time.
 """
 
 import itertools

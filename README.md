@@ -49,7 +49,7 @@ Measured on 2026-12-19 in clean clones with an empty HOME and no pip cache, and 
 | setup and hold bench (`besize setuphold`, 4 jobs) | 114 s | not measured |
 | route addround4 | not built | not built |
 
-The two new rows were measured on 2026-12-20 in the working tree, on 8 cores, before the commit that adds them: `besize lib` took 445 s (54 min of ngspice over all cores, of which the setup and hold search is about 5 min of wall time) and `besize setuphold --jobs 4` 114 s. They were not measured on two cores. From the 54 min of ngspice we expect roughly half an hour there, which is an estimate and not a run.
+The two new rows were measured on 2026-12-20 in the working tree, on 8 cores, before the commit that adds them: `besize lib` took 445 s (54 min of ngspice over all cores, of which the setup and hold search is about 5 min of wall time) and `besize setuphold --jobs 4` 114 s. They were not measured on two cores. From the 54 min of ngspice we expect roughly half an hour there, which is an estimate and not a run. With both, .ci/run in a clean clone of commit f6cffca took 1328 s on 8 cores with an empty HOME and ended SIGNOFF OPEN.
 
 On two cores signoff's drc and abutment checks took 215 s and 225 s, against 14 s and 20 s on 8 cores. We take that to be the six bench sessions, which signoff starts side by side, holding both cores.
 
