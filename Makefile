@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.py))))
 CBSPAL := $(filter cbspal_%,$(CELLS))
 
-.PHONY: setup lib check test symcheck setuphold signoff extract study clean
+.PHONY: setup lib block check test symcheck setuphold signoff extract study clean
 
 setup: $(VENV)/.installed
 
@@ -17,6 +17,16 @@ $(VENV)/.installed: pyproject.toml
 lib: setup
 	$(BIN)/besize draw $(CELLS)
 	$(BIN)/besize lib --corners tt,ss $(CELLS)
+	$(MAKE) block
+
+# addround4 placed, routed and streamed from the committed views and the drawn cells
+block:
+	mkdir -p build/block
+	openroad -exit -log build/block/openroad.log block/addround4.tcl > /dev/null
+	grep -E "^(die|cells other|router violations|largest distance|DIS. rail)" build/block/openroad.log
+	$(BIN)/python -m besize.rows build/block/addround4.def
+	$(BIN)/python block/stream.py build/block/addround4.def build/block/addround4.gds \
+		--lef build/block/addround4_tech.lef --lef lib/lef/cbspal_hv.lef
 
 test: setup
 	$(BIN)/python -m pytest -q
@@ -44,4 +54,4 @@ study: lib
 	benches/study/run.sh build/extracted/cbspal_bufd.spice
 
 clean:
-	rm -rf build/gds build/lef build/lib build/verilog build/run build/extracted build/signoff
+	rm -rf build/gds build/lef build/lib build/verilog build/block build/run build/extracted build/signoff

@@ -19,17 +19,17 @@ First review
      - ``tapcell -distance 36`` leaves inner rows a tap every 72 um and none at a row end, so a short row of addround4 has a floating NWell and fails LVS, LU.a and LU.b.
      - Serious
      - ``tapcell -distance 18 -tapcell_master tap -endcap_master tap``, and the block script prints the largest cell-to-tap distance.
-     - Not built. ``project:block:addround4``, ``cbspal:routed``.
+     - signoff's routed DRC and LVS of addround4, which pass. The block script reports 17.52 um as the largest distance from a cell to a tap in its row.
    * - R2 Gaps before fill exists
      - A one-site gap leaves ThickGateOx 0.48 um apart (TGO.e) and NWell 0.48 um apart (NW.b).
      - Serious
      - The tap is one site wide with its ties under the rails, and fills every gap until fill exists.
-     - The tap is drawn. signoff's abutment check places it beside itself and every other cell in every flip, and passes in CI. The routed half waits for ``cbspal:routed``.
+     - The tap is drawn. signoff's abutment check places it beside itself and every other cell in every flip, and passes in CI. addround4 fills every gap with the tap (290 fillers), and its routed DRC passes.
    * - R3 Block loses a cell
      - signoff's routed check needs every row cell in the block, so drawing hv_nand2_x1 and hv_xor2_x1 without placing them turns CI red.
      - Serious
      - Each row cell enters addround4 in the issue that draws it, with a static add-round slice for the static cells.
-     - Not built. ``project:block:addround4``, ``project:block:addround4_static``.
+     - addround4 uses all five row cells, checked by signoff's routed check. The static slice waits for ``project:block:addround4_static``.
    * - R4 Flat loop objective
      - Drawn area is a step function of the widths, so COBYLA sees equal areas and returns its start.
      - Serious
@@ -159,7 +159,7 @@ R11 to R15 come from the reading of the plan as changed for S1 to S4, and R16 to
      - Each cell's clock tracks stopped 0.105 um short of its sides, so the router wired every track separately. In the probe that was 37 % of the wire and about 6 fF on DIS1, and two stages side by side gave no violation.
      - Serious
      - The template part is fixed. The clock tracks of every CBSPAL cell run edge to edge, from 0 to the cell width, so abutted cells of one stage join their tracks. The block part is still to come, with special clock nets, one stage per row, static cells in rows of their own and our own row check on the placed block.
-     - The template part by signoff's drc, lef and abutment checks of every cell. The block part is held by ``project:review:clock_rows`` and ``project:block:addround4``.
+     - The template part by signoff's drc, lef and abutment checks of every cell. In the block, the six clock nets are special and each stage has its own row. Our row check (``besize.rows``, with a case of two stages in a row and one of a static cell in a CBSPAL row) passes on addround4.
    * - R17 One-site tap with tracks breaks M2.d
      - A track in a one-site cell is 0.096 um2 against the 0.144 um2 of M2.d, and signoff's drc places tap, hv_inv_x1, tap, hv_inv_x1, tap, so every track of every tap would be an error.
      - Serious
@@ -169,12 +169,12 @@ R11 to R15 come from the reading of the plan as changed for S1 to S4, and R16 to
      - OpenROAD skips a net joined by abutment only when it has at most two instance pins and no block pin, so edge-to-edge tracks alone still left 334 of 936 um of clock wire in the probe.
      - Serious
      - The six clock nets are special nets, connected by stage row, and the block script draws each row's rails and a strap from each row end to the pin as special wires.
-     - Not built. The block's wire-length and DIS capacitance report and signoff's routed LVS. Held by ``project:review:clock_rows``.
+     - signoff's routed LVS of addround4, which passes with the rails drawn as special Metal2 wires from the left die edge, where the pins are, over the whole row. The block reports 120 um of rail on each DIS net. Its extracted DIS capacitance is not reported yet (``project:review:clock_rows``).
    * - R19 Routability not shown
      - The probe's clean route had two stages abutting and no rails over its taps, and 13 vertical Metal2 segments crossed tap bands that carry rails under the change.
      - Serious
      - Nothing is claimed until addround4 routes with stage rows, crossing CBSPAL rows on Metal4. If it can't route, the clock tracks move, never the limits.
-     - Not built. signoff's routed check of addround4. Held by ``cbspal:routed`` and ``project:block:addround4``.
+     - addround4 routes with stage rows and no router violation, and its DRC and LVS pass in signoff's routed check. Signals route on Metal3 to Metal5 and reach the Metal1 pins by a Via1 and Via2 stack between the rails. This needs a Via2 whose Metal2 is a 0.69 um bar along the rails, in a run-time copy of the kit's technology LEF.
    * - DIS study
      - DIS at VDD adds 0.74 to 0.77 to the energy ratio, and more than half of its charge is the DIS track with its coupling to PC3.
      - Serious

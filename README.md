@@ -17,7 +17,7 @@ The row template is described in "Row template" (doc/), and the energy benches w
 
 ## Set-up
 
-The flow needs these tools on PATH, as they are on the project's machines: Magic 8.3.573 or newer, KLayout, ngspice, Python 3.11 and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `make setup` makes a virtual environment in build/venv and installs besize with numpy, scipy, klayout, pytest and matplotlib from PyPI. Both commands below run it first.
+The flow needs these tools on PATH, as they are on the project's machines: Magic 8.3.573 or newer, KLayout, ngspice, OpenROAD, Python 3.11 and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `make setup` makes a virtual environment in build/venv and installs besize with numpy, scipy, klayout, pytest and matplotlib from PyPI. Both commands below run it first.
 
 `signoff` is the project's sign-off command and is needed to check the library. A run is signed off only when the last line it prints is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
@@ -25,12 +25,31 @@ The flow needs these tools on PATH, as they are on the project's machines: Magic
 
 | command | does |
 | --- | --- |
-| `make lib` | draws every cell into build/gds, then `besize lib --corners tt,ss` extracts and characterises them and writes build/lib, build/verilog and build/lef |
+| `make lib` | draws every cell into build/gds, then `besize lib --corners tt,ss` extracts and characterises them and writes build/lib, build/verilog and build/lef, then `make block` places, routes and streams addround4 into build/block |
 | `make check` | runs the unit tests, extracts the CBSPAL cells and runs `besize symcheck` on each, runs `besize setuphold --corners tt,ss`, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
 
 `besize draw [CELL ...]` and `besize lib [CELL ...] [--corners tt,ss] [--jobs N]` are the steps behind `make lib`, and `besize lef [CELL ...]` writes the LEF alone. `besize lib` characterises on the netlists of `signoff extract`, with one ngspice run per core, and writes the Liberty file of each corner, one Verilog model per cell and the LEF ("Liberty and Verilog views" in doc/). `besize setuphold` runs each CBSPAL cell at its Liberty setup and hold and 30 % short of them, and exits 1 unless each case works at the value and is disturbed short of it, or is listed in signoff/pending. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks on its schematic and on the netlist that `signoff extract` writes, and exits 1 when they are not balanced. `besize cell CELL [--corner tt] [--pc 12.5MHz] [--load 10f]` draws a CBSPAL cell, runs the kit's run_drc.py on it between two taps, extracts it and runs its energy bench at one frequency, then prints the energy of every transition with NED, NSD, delay and area and writes build/cell/CELL/report.json. The benches themselves (benches/energy_*.sp) run under `signoff run`, which judges the specification's rows at tt and ss. After a signoff run, `build/venv/bin/python benches/energy_report.py build/signoff/cbspal --name "..."` rewrites the table and plot of "Energy, balance and delay of the CBSPAL cells". `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss. The committed LEF, Liberty and Verilog views in lib/ must equal the ones just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef, build/lib/*.lib to lib/liberty and build/verilog/*.v to lib/verilog. `build/venv/bin/python benches/kit_comparison.py` rewrites the table of "hv_inv_x1 against the kit's sg13g2_inv_1" from the committed Liberty files.
 
 CI runs .ci/run, which checks that the tools are present and then runs `make lib` and `make check`.
+
+## addround4
+
+block/addround4.v is the first routed block: nine hv_inv_x1 make the complement rails of p, k and en, four cbspal_and2d gate k with en and four cbspal_bufd carry p in stage 1 (PC1, PC3, DIS1), and four cbspal_xor2d give s and s_N in stage 2 (PC2, PC4, DIS2). `make block` (part of `make lib`) runs block/addround4.tcl in OpenROAD, checks the rows with `python -m besize.rows` and writes the GDS with block/stream.py. signoff's routed check reads build/block/addround4.odb and addround4.gds.
+
+The script follows the architecture rather than a global placer. The taps go in first (`tapcell -distance 18 -tapcell_master tap -endcap_master tap`). Each stage then gets one row, in the order entry, stage 1 and stage 2, and its cells go into that row in bit order before `detailed_placement` legalises them. Every gap left over is filled with the tap. The supply is a Metal1 follow-pin grid with Metal4 straps and pins. Each stage row carries its PC1, PC3 and DIS as special Metal2 wires, from its pin at the left die edge over the whole row. Signals route on Metal3 to Metal5, because Metal2 runs along the rows, and reach the Metal1 pins by a Via1 and Via2 stack. That stack only fits between the rails with a Via2 whose Metal2 is a 0.69 um bar along them, so the script reads a copy of the kit's technology LEF, written to build/block, in which that via is the only default Via2.
+
+| figure | value |
+| --- | --- |
+| die | 129.60 x 31.50 um |
+| core | 110.40 x 18.90 um, three rows of 230 sites (2086.6 um2) |
+| cells other than taps | 1146.10 um2, 54.9 % of the core |
+| taps and fill | 21 taps and end caps, 290 fill taps |
+| wire length | 2158 um, 257 vias |
+| router violations | 0 |
+| largest distance from a cell to a tap in its row | 17.52 um |
+| DIS1 and DIS2 rails | 120 um each |
+
+The figures come from `make block` in the working tree on 2026-12-20, before the commit that adds block/. signoff's routed check of that run passed DRC and LVS (182 devices). The rail-pair capacitance check and the DIS capacitance are not built yet (signoff/pending).
 
 ## Stage times
 
@@ -47,7 +66,7 @@ Measured on 2026-12-19 in clean clones with an empty HOME and no pip cache, and 
 | of which the four planted faults | 334 s | 853 s |
 | characterise tt and ss (`besize lib`) | 445 s | not measured |
 | setup and hold bench (`besize setuphold`, 4 jobs) | 114 s | not measured |
-| route addround4 | not built | not built |
+| place, route and stream addround4 (`make block`) | 23 s | not measured |
 
 The two new rows were measured on 2026-12-20 in the working tree, on 8 cores, before the commit that adds them: `besize lib` took 445 s (54 min of ngspice over all cores, of which the setup and hold search is about 5 min of wall time) and `besize setuphold --jobs 4` 114 s. They were not measured on two cores. From the 54 min of ngspice we expect roughly half an hour there, which is an estimate and not a run. With both, .ci/run in a clean clone of commit f6cffca took 1328 s on 8 cores with an empty HOME and ended SIGNOFF OPEN.
 
@@ -62,6 +81,7 @@ On two cores signoff's drc and abutment checks took 215 s and 225 s, against 14 
 | besize/ | device generator (Magic Tcl), placer, floorplan of the two-input CBSPAL cells, LEF writer, symcheck, energy figures from the bench output, `besize cell`, characterisation, Liberty and Verilog writers, setup and hold search and bench, command line |
 | lib/lef/, lib/liberty/, lib/verilog/ | committed LEF, Liberty and Verilog views, written by `besize lib` |
 | signoff/ | signoff configuration, the locked limits and the pending list |
+| block/ | addround4 netlist, OpenROAD script and GDS stream-out |
 | benches/ | energy, balance and delay decks of the CBSPAL cells, run by signoff, the script that tabulates them, and the comparison with the kit's inverter |
 | benches/study/ | decks of one-off studies |
 | doc/ | template, energy benches, design review, studies |
