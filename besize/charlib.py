@@ -73,6 +73,11 @@ CELLS = {
 }
 
 
+def cores():
+    """Cores this process may run on, which taskset narrows."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def loads(cell):
     spec = CELLS[cell]
     return LOADS_PAIR_PF if isinstance(spec, Cbspal) and len(spec.pairs) > 1 else LOADS_PF
@@ -428,7 +433,7 @@ def characterise(cells, corner_names, workers=None, pdk_root=None, out=print):
             raise CellError(f"unknown corner {name}")
     work = [job for cell in cells for name in corner_names for job in jobs(cell, name)]
     found = {(cell, name): {} for cell in cells for name in corner_names}
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_job, job, pdk_root) for job in work]
         for future in futures:

@@ -49,7 +49,7 @@ def run(cells, corner_names, workers=None, pdk_root=None, out=print):
     unknown = [name for name in corner_names if name not in table]
     if unknown:
         raise UsageError(f"unknown corner {unknown[0]}, the specification has {', '.join(table)}")
-    workers = workers or os.cpu_count() or 1
+    workers = workers or C.cores()
 
     extract(cells)
     areas = {cell: area(cell, "build/gds") for cell in cells}

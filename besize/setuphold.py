@@ -73,7 +73,7 @@ def run(corner_names, lib_dir="lib/liberty", workers=None, pdk_root=None, out=pr
                     raise CellError(str(error)) from error
     misses = listed(pending)
     rows, failures = [], 0
-    with ProcessPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ProcessPoolExecutor(max_workers=workers or C.cores()) as pool:
         futures = [pool.submit(check, case, value, pdk_root) for case, value in values.items()]
         for future in futures:
             case, value, result = future.result()

@@ -64,11 +64,11 @@ Measured on 2026-12-19 in clean clones with an empty HOME and no pip cache, and 
 | signoff run, extraction included | 679 s | 1660 s |
 | of which the energy benches, 3 cells at tt and ss | 343 s | 805 s |
 | of which the four planted faults | 334 s | 853 s |
-| characterise tt and ss (`besize lib`) | 445 s | not measured |
-| setup and hold bench (`besize setuphold`, 4 jobs) | 114 s | not measured |
-| place, route and stream addround4 (`make block`) | 23 s | not measured |
+| characterise tt and ss (`besize lib`) | 445 s | 1764 s |
+| setup and hold bench (`besize setuphold`) | 114 s (4 jobs) | 176 s |
+| place, route and stream addround4 (`make block`) | 23 s | 20 s |
 
-The two new rows were measured on 2026-12-20 in the working tree, on 8 cores, before the commit that adds them: `besize lib` took 445 s (54 min of ngspice over all cores, of which the setup and hold search is about 5 min of wall time) and `besize setuphold --jobs 4` 114 s. They were not measured on two cores. From the 54 min of ngspice we expect roughly half an hour there, which is an estimate and not a run. With both, .ci/run in a clean clone of commit f6cffca took 1328 s on 8 cores with an empty HOME and ended SIGNOFF OPEN.
+The rows of `besize lib` and `besize setuphold` were measured on 8 cores on 2026-12-20 in the working tree, before the commit that adds them: `besize lib` took 445 s (54 min of ngspice over all cores, of which the setup and hold search is about 5 min of wall time) and `besize setuphold --jobs 4` 114 s. The two-core figures of these rows, and of `make block`, come from a clean clone of commit 1881e77 under `taskset -c 0,1` on 2026-12-20, with the same Liberty files as committed. With the views and the block, .ci/run in a clean clone of 1881e77 took 1332 s on 8 cores with an empty HOME and ended SIGNOFF OPEN. On two cores the stages in the table add up to 3788 s (63 min), with the unit tests and signoff still at their figures from before the views. signoff now also runs logic, liberty, arcs and routed, which took about 170 s more on 8 cores and were not timed on two. So .ci/run on two cores is over the hour that the budget asks for (project:ci:two_cores in signoff/pending).
 
 On two cores signoff's drc and abutment checks took 215 s and 225 s, against 14 s and 20 s on 8 cores. We take that to be the six bench sessions, which signoff starts side by side, holding both cores.
 
