@@ -62,23 +62,6 @@ def check_symmetry(args):
     return status
 
 
-def measure_cell(args):
-    try:
-        hertz = cellrun.frequency(args.pc)
-        cload = cellrun.load(args.load)
-        report = cellrun.run(args.cell, args.corner, hertz, cload)
-    except cellrun.UsageError as error:
-        print(f"besize: {error}", file=sys.stderr)
-        return 2
-    except cellrun.CellError as error:
-        print(f"besize: {error}", file=sys.stderr)
-        return 1
-    if report["drc"]:
-        print(f"besize: {args.cell} is not clean in the kit's DRC between taps", file=sys.stderr)
-        return 1
-    return 0
-
-
 def corner_list(text):
     names = [name.strip() for name in text.split(",") if name.strip()]
     if not names:
@@ -96,6 +79,16 @@ def guarded(action):
     except cellrun.CellError as error:
         print(f"besize: {error}", file=sys.stderr)
         return 1
+
+
+def measure_cell(args):
+    def action():
+        report = cellrun.run(args.cell, args.corner, cellrun.frequency(args.pc), cellrun.load(args.load))
+        if report["drc"]:
+            print(f"besize: {args.cell} is not clean in the kit's DRC between taps", file=sys.stderr)
+            return 1
+        return 0
+    return guarded(action)
 
 
 def characterise(args):

@@ -133,6 +133,22 @@ def run_points(case, corner, points, netlist, run_dir, pdk_root):
     return found
 
 
+def group(case):
+    """The case that stands for both edges of its pin, kind and slews, which share one mean energy."""
+    return Case(case.cell, case.corner, case.pin, "rise", case.kind, case.pc1_slew, case.data_slew)
+
+
+def group_mean(case, pdk_root):
+    """Mean energy of the case's group, in a run folder of the group's own."""
+    corner = C.corners()[case.corner]
+    netlist = C.EXTRACTED / f"{case.cell}.spice"
+    if not netlist.is_file():
+        raise CellError(f"missing {netlist}, run `signoff extract signoff/cbspal.toml {case.cell}`")
+    case = group(case)
+    name = f"mean_{case.kind}_{case.pin}_s{case.pc1_slew:g}_d{case.data_slew:g}"
+    return case, mean_energy(case, corner, netlist, C.RUN_DIR / case.corner / case.cell / name, pdk_root)
+
+
 def mean_energy(case, corner, netlist, run_dir, pdk_root):
     """Mean energy of the pair's two directions with the data in time."""
     points, cases = [], []
@@ -149,14 +165,15 @@ def mean_energy(case, corner, netlist, run_dir, pdk_root):
     return sum(energies) / len(energies)
 
 
-def search(case, pdk_root):
-    """The least offset at which the cycle passes, found by bisection; returns (boundary, limit, steps)."""
+def search(case, pdk_root, mean=None):
+    """The least offset at which the cycle passes, found by bisection; returns (boundary, mean, steps)."""
     corner = C.corners()[case.corner]
     netlist = C.EXTRACTED / f"{case.cell}.spice"
     if not netlist.is_file():
         raise CellError(f"missing {netlist}, run `signoff extract signoff/cbspal.toml {case.cell}`")
     run_dir = C.RUN_DIR / case.corner / case.cell / case.name
-    mean = mean_energy(case, corner, netlist, run_dir, pdk_root)
+    if mean is None:
+        mean = mean_energy(case, corner, netlist, run_dir, pdk_root)
     length = case.pc1_slew * 1e-9 / C.SHARE
     passing, failing = (share * length for share in BRACKETS[case.kind])
     steps = []
@@ -173,12 +190,13 @@ def search(case, pdk_root):
     return passing, mean, steps
 
 
-def verify(case, value, pdk_root, short=0.3):
+def verify(case, value, pdk_root, short=0.3, mean=None):
     """Energy and output at the Liberty value and at the value cut short by the given share."""
     corner = C.corners()[case.corner]
     netlist = C.EXTRACTED / f"{case.cell}.spice"
     run_dir = C.RUN_DIR / "verify" / case.corner / case.cell / case.name
-    mean = mean_energy(case, corner, netlist, run_dir, pdk_root)
+    if mean is None:
+        mean = mean_energy(case, corner, netlist, run_dir, pdk_root)
     points = [case_point(case, corner, value, "at"), case_point(case, corner, value - short * abs(value), "short")]
     (at_energy, at_right), (short_energy, short_right) = run_points(case, corner, points, netlist, run_dir, pdk_root)
     return {"mean": mean, "at": (at_energy, at_right, at_right and at_energy <= ENERGY_LIMIT * mean),

@@ -30,15 +30,23 @@ def extract(cells):
         raise CellError(f"signoff extract failed: {(result.stdout + result.stderr).strip()[-400:]}")
 
 
+def means(cases, pool, pdk_root):
+    """One mean energy for each group of cases that share it, in parallel."""
+    groups = sorted({K.group(case) for case in cases}, key=lambda case: case.name + case.cell + case.corner)
+    futures = [pool.submit(K.group_mean, case, pdk_root) for case in groups]
+    return dict(future.result() for future in futures)
+
+
 def search_all(cells, corner_names, workers, pdk_root, out):
     work = [case for cell in cells if isinstance(C.CELLS[cell], C.Cbspal)
             for name in corner_names for case in K.cases(cell, name)]
     found = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(K.search, case, pdk_root) for case in work]
+        mean = means(work, pool, pdk_root)
+        futures = [pool.submit(K.search, case, pdk_root, mean[K.group(case)]) for case in work]
         for case, future in zip(work, futures):
-            boundary, mean, steps = future.result()
-            found[case] = {"value": boundary, "mean": mean, "steps": steps}
+            boundary, energy, steps = future.result()
+            found[case] = {"value": boundary, "mean": energy, "steps": steps}
             out(f"searched {case.cell} {case.corner} {case.name}: {boundary * 1e9:.4f} ns")
     return found
 

@@ -10,6 +10,7 @@ from . import constraints as K
 from . import libparse as P
 from . import liberty as L
 from .cell import CellError, UsageError, corners
+from .library import means
 from .output import write_text
 
 SHORT = 0.3
@@ -51,9 +52,8 @@ def listed(path=PENDING):
     return {line.split()[0].removeprefix(prefix) for line in lines if line.startswith(prefix)}
 
 
-def check(case, value, pdk_root):
-    result = K.verify(case, value, pdk_root, SHORT)
-    return case, value, result
+def check(case, value, pdk_root, mean):
+    return case, value, K.verify(case, value, pdk_root, SHORT, mean)
 
 
 def run(corner_names, lib_dir="lib/liberty", workers=None, pdk_root=None, out=print, pending=PENDING):
@@ -74,7 +74,8 @@ def run(corner_names, lib_dir="lib/liberty", workers=None, pdk_root=None, out=pr
     misses = listed(pending)
     rows, failures = [], 0
     with ProcessPoolExecutor(max_workers=workers or C.cores()) as pool:
-        futures = [pool.submit(check, case, value, pdk_root) for case, value in values.items()]
+        mean = means(values, pool, pdk_root)
+        futures = [pool.submit(check, case, value, pdk_root, mean[K.group(case)]) for case, value in values.items()]
         for future in futures:
             case, value, result = future.result()
             works, disturbed = result["at"][2], not result["short"][2]

@@ -53,7 +53,7 @@ def test_leakage_lines_missing_or_garbled_fail(tmp_path):
         C.read_leakage("leakage A 1e-1x2\nleakage !A 2e-12\n", ["A", "!A"], tmp_path)
 
 
-# MEASURES ON A WAVEFORM BY HAND
+# MEASURES ON STRAIGHT-LINE WAVEFORMS
 
 def test_cbspal_measure_on_straight_lines():
     # PC1 ramps 0 to 3.3 V over 1 ns from 7.2 ns, the rail follows 0.1 ns later and recovers to 1.2 V
