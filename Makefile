@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.py))))
 CBSPAL := $(filter cbspal_%,$(CELLS))
 
-.PHONY: setup lib block check test symcheck setuphold signoff extract study clean
+.PHONY: setup lib block check test symcheck pairs setuphold signoff extract study clean
 
 setup: $(VENV)/.installed
 
@@ -35,6 +35,17 @@ symcheck: setup
 	signoff extract signoff/cbspal.toml $(CBSPAL)
 	for cell in $(CBSPAL); do $(BIN)/python -m besize symcheck $$cell || exit 1; done
 
+# A cell whose pairs miss a limit (a last line of FAIL) passes only while signoff/pending lists it
+pairs: setup
+	signoff extract signoff/cbspal.toml $(CBSPAL)
+	for cell in $(CBSPAL); do \
+		$(BIN)/python -m besize pairs $$cell > build/pairs_$$cell.txt; status=$$?; cat build/pairs_$$cell.txt; \
+		if [ $$status -eq 0 ]; then continue; fi; \
+		if [ $$status -eq 1 ] && [ "$$(tail -n 1 build/pairs_$$cell.txt)" = FAIL ] \
+			&& grep -q "^project:pairs:$$cell " signoff/pending; then \
+			echo "pairs of $$cell: listed in signoff/pending"; else exit 1; fi; \
+	done
+
 # One cell drawn and extracted, as the faults rebuild it
 extract:
 	$(BIN)/python -m besize draw $(CELL)
@@ -47,11 +58,13 @@ signoff:
 setuphold: setup
 	$(BIN)/besize setuphold --corners tt,ss
 
-check: test symcheck setuphold signoff
+check: test symcheck pairs setuphold signoff
 
 study: lib
-	signoff extract signoff/cbspal.toml cbspal_bufd
+	signoff extract signoff/cbspal.toml $(CBSPAL)
 	benches/study/run.sh build/extracted/cbspal_bufd.spice
+	for cell in cbspal_and2d cbspal_xor2d; do for corner in tt ss; do \
+		$(BIN)/python benches/study/footer_t3.py --cell $$cell --corner $$corner || exit 1; done; done
 
 clean:
 	rm -rf build/gds build/lef build/lib build/verilog build/block build/run build/extracted build/signoff

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import cell as cellrun
 from . import library, setuphold
-from . import lef, symcheck
+from . import lef, pairs, symcheck
 from .devices import DeviceError
 from .layout import LayoutError, build
 from .netlist import NetlistError
@@ -60,6 +60,26 @@ def check_symmetry(args):
         if not report.symmetric:
             status = 1
     return status
+
+
+def check_pairs(args):
+    chosen([args.cell])
+    if not args.cell.startswith("cbspal_"):
+        print(f"besize: {args.cell} is not a CBSPAL cell", file=sys.stderr)
+        return 2
+
+    path = Path(args.netlist) if args.netlist else EXTRACTED_DIR / f"{args.cell}.spice"
+    if not path.is_file():
+        hint = "" if args.netlist else f", run `signoff extract signoff/cbspal.toml {args.cell}`"
+        print(f"besize: missing netlist {path}{hint}", file=sys.stderr)
+        return 1
+    try:
+        report = pairs.check_file(path, args.cell, CELLS_DIR / args.cell / f"{args.cell}.spice")
+    except (pairs.PairsError, NetlistError, OSError, UnicodeDecodeError) as error:
+        print(f"besize: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report.lines()))
+    return 0 if report.passed else 1
 
 
 def corner_list(text):
@@ -118,6 +138,10 @@ def main(argv=None):
     command.add_argument("cell")
     command.add_argument("--netlist", help="check only this netlist, its .subckt named CELL")
     command.set_defaults(run=check_symmetry)
+    command = commands.add_parser("pairs", help="compare the extracted capacitances of a CBSPAL cell's rail pairs")
+    command.add_argument("cell")
+    command.add_argument("--netlist", help="this netlist in place of build/extracted/CELL.spice, its .subckt named CELL")
+    command.set_defaults(run=check_pairs)
     command = commands.add_parser("cell", help="build, check, extract and bench one CBSPAL cell")
     command.add_argument("cell")
     command.add_argument("--corner", default="tt")

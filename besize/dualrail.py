@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 from . import template as T
@@ -7,7 +6,7 @@ from .layout import LayoutError
 GAP = T.ACTIV_SPACE
 OUTPUT_GAP = 0.25  # a chain's output end to its neighbour, room for the output's via beside the strip
 MARGIN = 0.15  # Activ to the cell side, so that abutted cells keep Act.b
-TIE_GAP = 0.22  # latch Activ to the island's tie: pSD.c of the latch and pSD.d1 of the tie, with a margin
+TIE_GAP = 0.24  # latch Activ to the island's tie: pSD.c and pSD.d1, and M1.b from the gate bars to the output pins
 RISE_WIDTH = 0.2  # Metal1 of an output rising to the latch
 LANDING = T.VIA1_SIZE + 2 * T.VIA1_SIDE  # a gate rising to its track is as wide as the landing
 
@@ -17,9 +16,20 @@ LEVEL_INNER_CENTRE = 3
 LEVEL_OUTPUT = 4  # the two output ends of a chain
 # Each output jogs under its latch device into the drain, between the DIS landings and the pMOS strips
 JOG = 2.58
-LEVEL_CROSS = {"left": 10, "right": 11}  # each output over the island to the gate of the other latch device
-OUTPUT_PIN_ROW = 9
 OUTER_VIA = 0.08  # the output's via on a chain's outer end, moved off the strip away from the first gate contact
+
+# RAIL PAIRS
+# The two pins of a pair sit on the columns either side of the cell's centre. Each rail runs on
+# the pin row to one side and on the cross row to the other, so the two rails are mirror images
+# but for the crossing at the centre, where the first rail is Metal1 and the second Metal2.
+OUTPUT_ROWS = (10, 11)  # pin row, cross row; the pin row shields the crossing from PC1
+INPUT_ROWS = ((12, 13), (15, 14))
+PIN_OFFSET = T.SITE_WIDTH / 2  # 0.24
+VIA_OFFSET = 3 * T.SITE_WIDTH / 2  # an input pin's Via1, clear of the other pin
+CROSS_OFFSET = 5 * T.SITE_WIDTH / 2  # where the first rail comes up to its cross row
+CONNECTOR = 0.16  # Metal1 of the first rail, M1.b over the second rail's pin
+VIA_END = T.VIA1_SIZE / 2 + T.METAL2_ENDCAP
+PIN_FOOT = 0.175  # an output pin's Metal1 below its centre, for M1.d
 
 
 @dataclass
@@ -49,6 +59,38 @@ def discharge_of(cell, node):
         if device.gate == "DIS" and {device.drain, device.source} == {node, "VSS"}:
             return device.name
     raise LayoutError(f"{cell.name}: no M6 on {node}")
+
+
+def clamp_of(cell, output, node_f):
+    """The device that holds F at VSS while `output` is high, or None."""
+    for device in cell.schematic.devices.values():
+        if device.kind == "nmos" and device.gate == output and {device.drain, device.source} == {node_f, "VSS"}:
+            return device.name
+    return None
+
+
+def gate_nets(cell, placed):
+    """Gate net of each gate contact of a placed device or chain, left to right."""
+    names = placed.name.split("/")
+    if len(names) == 1:
+        return [cell.schematic.device(names[0]).gate] * len(placed.gates)
+    return [cell.schematic.device(name).gate for name in names]
+
+
+def place_outer(cell, output, node_f, x, side):
+    """The output's M6 at x, with the output's F clamp beside it on the footer's side where the
+    cell has one, sharing its VSS strip."""
+    m6, clamp = discharge_of(cell, output), clamp_of(cell, output, node_f)
+    if clamp is None:
+        return cell.place(m6, x, (output, "VSS") if side == "left" else ("VSS", output))
+    if side == "left":
+        return cell.chain([m6, clamp], x, (output, "VSS", node_f))
+    return cell.chain([clamp, m6], x, (node_f, "VSS", output))
+
+
+def outer_length(cell, output, node_f):
+    m6, clamp = discharge_of(cell, output), clamp_of(cell, output, node_f)
+    return cell.length(m6) if clamp is None else cell.chain_length([m6, clamp])
 
 
 def footer(cell):
@@ -81,7 +123,7 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
 
     # NMOS ROW, MIRRORED ABOUT THE FOOTER
     names, strips, inner = network_chain(cell, left, node_f)
-    x = (centre - cell.length(name_m3) / 2 - GAP - cell.length(discharge_of(cell, left.output))
+    x = (centre - cell.length(name_m3) / 2 - GAP - outer_length(cell, left.output, node_f)
          - OUTPUT_GAP - cell.chain_length(names))
     if inner:
         x -= OUTPUT_GAP + cell.chain_length([discharge_of(cell, node) for node in inner])
@@ -95,10 +137,9 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
         x = left.pair.activ.x1 + OUTPUT_GAP
     left.chain = cell.chain(names, x, strips)
     left.columns = _columns(cell, names, left.chain)
-    left.outer = cell.place(discharge_of(cell, left.output), left.chain.activ.x1 + OUTPUT_GAP,
-                            (left.output, "VSS"))
+    left.outer = place_outer(cell, left.output, node_f, left.chain.activ.x1 + OUTPUT_GAP, "left")
     m3 = cell.place(name_m3, left.outer.activ.x1 + GAP, (node_f, "VSS", node_f))
-    right.outer = cell.place(discharge_of(cell, right.output), m3.activ.x1 + GAP, ("VSS", right.output))
+    right.outer = place_outer(cell, right.output, node_f, m3.activ.x1 + GAP, "right")
     names, strips, inner = network_chain(cell, right, node_f)
     right.inner = inner[::-1]
     right.chain = cell.chain(names, right.outer.activ.x1 + OUTPUT_GAP, strips)
@@ -119,7 +160,9 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
     for device in (left.pair, left.outer, right.outer, right.pair):
         if device is None:
             continue
-        for gate in device.gates:
+        for gate, net in zip(device.gates, gate_nets(cell, device)):
+            if net != "DIS":
+                continue
             cell.wire("DIS", (gate.cx, gate.cy), (gate.cx, T.level(T.TRACKS["DIS"])), width=LANDING)
             cell.track("DIS", gate.cx, along="y")
     cell.wire("PC3", (m3.gate.cx, m3.gate.cy), (m3.gate.cx, T.level(T.TRACKS["PC3"])), width=LANDING)
@@ -129,51 +172,44 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
     for network in (left, right):
         if network.inner:
             side, inside = network.inner[0], network.inner[-1]
-            _strap(cell, side, LEVEL_INNER_SIDE, network.chain.strip(side) + network.pair.strip(side))
-            _strap(cell, inside, LEVEL_INNER_CENTRE, network.chain.strip(inside) + network.pair.strip(inside))
-    _strap(cell, node_f, LEVEL_INNER_SIDE,
-           left.chain.strip(node_f) + m3.strip(node_f) + right.chain.strip(node_f))
+            strap_strips(cell, side, LEVEL_INNER_SIDE, network.chain.strip(side) + network.pair.strip(side))
+            strap_strips(cell, inside, LEVEL_INNER_CENTRE, network.chain.strip(inside) + network.pair.strip(inside))
+    clamped = [device.strip(node_f) for device in (left.outer, right.outer) if node_f in device.nets]
+    strap_strips(cell, node_f, LEVEL_INNER_SIDE,
+                 left.chain.strip(node_f) + m3.strip(node_f) + right.chain.strip(node_f) + sum(clamped, []))
 
     # LATCH OVER THE MIDDLE
     m1, m2 = place_latch(cell, centre, left.output, right.output, latch)
 
     # OUTPUTS
-    # Each output joins its chain's ends and its M6 on LEVEL_OUTPUT, rises beside the inner end,
-    # jogs under its latch device into the drain, and rises outside the island to cross over it to
-    # the gate of the other device.
-    for network, side, device, other, outer_end, inner_end in (
-            (left, "left", m1, m2, left.chain.strips[0], left.chain.strips[-1]),
-            (right, "right", m2, m1, right.chain.strips[-1], right.chain.strips[0])):
+    # Each output joins its chain's ends and its M6 on LEVEL_OUTPUT and rises at both ends of the
+    # chain, 0.08 um off each end strip away from its first gate, up to its pin row. The data gates
+    # at either end of a chain then see the same output beside them. From the inner rise the output
+    # jogs under its latch device into the drain.
+    rises = {}
+    for network, side, device, outer_end, inner_end in (
+            (left, "left", m1, left.chain.strips[0], left.chain.strips[-1]),
+            (right, "right", m2, right.chain.strips[-1], right.chain.strips[0])):
         net = network.output
         inward = 1 if side == "left" else -1
-        riser = round(inner_end.cx + inward * (inner_end.x1 - inner_end.x0 + OUTPUT_GAP) / 2, 4)
-        low, high = sorted((inner_end.cx, riser))
-        cell.rect(net, low - LANDING / 2, inner_end.y0, high + LANDING / 2, inner_end.y1)
+        top = T.level(OUTPUT_ROWS[0])
+        outer_x = round(outer_end.cx - inward * OUTER_VIA, 4)
+        riser = round(inner_end.cx + inward * OUTER_VIA, 4)
+        beside = latch_clearance(device, side)
+        if (riser - beside) * inward > 1e-6:
+            raise LayoutError(f"{cell.name}: the rise of {net} at {riser:.3f} um comes within M1.b of the latch")
+        for end, x in ((outer_end, outer_x), (inner_end, riser)):
+            cell.rect(net, min(end.x0, x - LANDING / 2), end.y0, max(end.x1, x + LANDING / 2), end.y1)
+            cell.rect(net, x - RISE_WIDTH / 2, end.y0, x + RISE_WIDTH / 2, top)
         if network.outer is not None:
             strip = network.outer.strip(net)[0]
             cell.rect(net, min(strip.cx, riser), strip.y0, max(strip.cx, riser), strip.y1)
-        cell.rect(net, riser - LANDING / 2, inner_end.y1, riser + LANDING / 2, JOG + RISE_WIDTH / 2)
-        outer_x = round(outer_end.cx - inward * OUTER_VIA, 4)
-        if side == "left":
-            cell.rect(net, outer_x - LANDING / 2, outer_end.y0, outer_end.x1, outer_end.y1)
-        else:
-            cell.rect(net, outer_end.x0, outer_end.y0, outer_x + LANDING / 2, outer_end.y1)
-        cell.strap(net, LEVEL_OUTPUT, outer_x, riser, along="y")
-
-        drain = device.strip(net)[0]
-        edge = device.strips[0].x0 if side == "left" else device.strips[-1].x1
-        top = round(edge - inward * (T.METAL1_SPACE + LANDING / 2), 4)
-        cell.wire(net, (top, JOG), (drain.cx, JOG))
-        cell.rect(net, drain.cx - RISE_WIDTH / 2, JOG, drain.cx + RISE_WIDTH / 2, drain.y0 + 0.1)
-        row = LEVEL_CROSS[side]
-        cell.rect(net, top - LANDING / 2, JOG, top + LANDING / 2, T.level(row))
-        cell.strap(net, row, top, other.gate.cx, along="y")
-        cell.rect(net, other.gate.cx - LANDING / 2, other.gate.y0, other.gate.cx + LANDING / 2, T.level(row))
-        # The pin keeps M1.b to the latch's outer PC1 strip, which reaches up to this row
-        column = (top - inward * 0.05 - T.SITE_WIDTH / 2) / T.SITE_WIDTH
-        column = math.floor(column + 1e-6) if side == "left" else math.ceil(column - 1e-6)
-        px, py = cell.pin(net, column, OUTPUT_PIN_ROW)
-        cell.wire(net, (top, py), (px, py))
+        # The output's strap also takes the gate of its F clamp
+        clamps = [gate.cx for gate, gate_net in zip(network.outer.gates, gate_nets(cell, network.outer)) if gate_net == net]
+        cell.strap(net, LEVEL_OUTPUT, outer_x, riser, *clamps, along="y")
+        jog_to_drain(cell, net, device, riser)
+        rises[net] = riser
+    cross_outputs(cell, left.output, right.output, rises, m1, m2)
     return m1, m2
 
 
@@ -192,25 +228,129 @@ def place_latch(cell, centre, left, right, latch=("XM1", "XM2")):
     return m1, m2
 
 
-def inputs(cell, columns, levels, pins):
-    """Each data input rises from its gates to its own level, where a strap joins them, with its pin
-    on the riser of the gate that `pins` names, as (index in columns, row)."""
-    for net, row in levels.items():
-        xs = []
-        for index, (name, gate) in enumerate(columns):
-            if name != net:
-                continue
-            rise(cell, (name, gate), row)
-            xs.append(gate.cx)
-        if not xs:
+def latch_clearance(device, side):
+    """The x nearest the latch device at which a rise of landing width keeps M1.b to it."""
+    inward = 1 if side == "left" else -1
+    edge = device.strips[0].x0 if side == "left" else device.strips[-1].x1
+    return round(edge - inward * (T.METAL1_SPACE + LANDING / 2), 4)
+
+
+def jog_to_drain(cell, net, device, start):
+    """An output's jog from `start` under its latch device into the drain."""
+    drain = device.strip(net)[0]
+    cell.wire(net, (start, JOG), (drain.cx, JOG))
+    cell.rect(net, drain.cx - RISE_WIDTH / 2, JOG, drain.cx + RISE_WIDTH / 2, drain.y0 + 0.1)
+
+
+def rise_to_drain(cell, net, device, side, start):
+    """An output's jog from its riser at `start` under its latch device into the drain, and its
+    rise outside the island to the output pin row. Returns the x of the rise."""
+    top = latch_clearance(device, side)
+    jog_to_drain(cell, net, device, min(top, start) if side == "left" else max(top, start))
+    cell.rect(net, top - LANDING / 2, JOG, top + LANDING / 2, T.level(OUTPUT_ROWS[0]))
+    return top
+
+
+def _pin_columns(cell):
+    if cell.sites % 2:
+        raise LayoutError(f"{cell.name}: a cell with rail pairs takes an even number of sites")
+    return cell.sites // 2 - 1, cell.sites // 2
+
+
+def _half(cell, net, row, x0, x1, vias):
+    """Metal2 on `row` from x0 to x1, with a Via1 down at each of `vias`."""
+    y = T.level(row)
+    cell.rect(net, x0, y - T.METAL2_WIDTH / 2, x1, y + T.METAL2_WIDTH / 2, T.METAL2)
+    for x in vias:
+        cell.via1(net, x, y)
+
+
+def cross_outputs(cell, first, second, rises, pull, push):
+    """Output pins either side of the centre on the pin row, each output's Metal2 from its rise to
+    its pin there, and the crossing to the gate bar of the other latch device.
+
+    The pins' Via1 sit on the pins, so that the pin row leaves only 0.235 um of PC1 in sight of the
+    crossing. The first pin's Metal2 ends past its via and the second's runs up to the cross row,
+    which keeps M2.b between them."""
+    row, cross = OUTPUT_ROWS
+    y, yc = T.level(row), T.level(cross)
+    centre = round(cell.width / 2, 4)
+    left, right = _pin_columns(cell)
+    x_first, _ = cell.pin(first, left, row)
+    x_second, _ = cell.pin(second, right, row)
+    narrow = T.METAL2_WIDTH / 2
+    for net, x in ((first, x_first), (second, x_second)):
+        # The second pin has no Metal1 beyond its landing, which is short of M1.d
+        cell.rect(net, x - T.VIA1_LANDING, y - PIN_FOOT, x + T.VIA1_LANDING, y)
+
+    # PIN ROW
+    _half(cell, first, row, rises[first] - VIA_END, x_first + VIA_END, (rises[first], x_first))
+    _half(cell, second, row, x_second - narrow, rises[second] + VIA_END, (x_second, rises[second]))
+    cell.rect(second, x_second - narrow, y - VIA_END, x_second + narrow, yc + narrow, T.METAL2)
+
+    # CROSSING
+    # First rail: Metal1 up from its pin and over the second pin, then Metal2 to the drop.
+    # Second rail: Metal2 up from its pin and across the centre to the drop on the other side.
+    up = round(centre + VIA_OFFSET, 4)
+    drop = round(centre + CROSS_OFFSET, 4)
+    cell.wire(first, (x_first, y), (x_first, yc), (up, yc), width=CONNECTOR)
+    _half(cell, first, cross, up - VIA_END, drop + VIA_END, (up, drop))
+    _half(cell, second, cross, 2 * centre - drop - VIA_END, x_second + narrow, (2 * centre - drop,))
+    for net, x, device in ((first, drop, push), (second, 2 * centre - drop, pull)):
+        if not device.gate.x0 + LANDING / 2 <= x <= device.gate.x1 - LANDING / 2:
+            raise LayoutError(f"{cell.name}: the drop of {net} at {x:.3f} um misses the gate bar of {device.name}")
+        cell.rect(net, x - LANDING / 2, device.gate.y0, x + LANDING / 2, yc)
+
+
+def cross_inputs(cell, first, second, columns, rows):
+    """An input pair: pins either side of the centre on the pin row, each rail's gates joined on the
+    pin row on its own side and on the cross row on the other, both rows reaching equally far out.
+    A pair whose rails keep to their own sides needs no crossing."""
+    row, cross = rows
+    y, yc = T.level(row), T.level(cross)
+    centre = round(cell.width / 2, 4)
+    gates = {net: [gate for name, gate in columns if name == net] for net in (first, second)}
+    for net, found in gates.items():
+        if not found:
             raise LayoutError(f"{cell.name}: input {net} has no gate")
-        if len(xs) > 1:
-            cell.strap(net, row, *xs)
-    for net, (index, row) in pins.items():
-        name, gate = columns[index]
-        if name != net:
-            raise LayoutError(f"{cell.name}: column {index} is a gate of {name}, not {net}")
-        pin_near(cell, net, gate.cx, row)
+    reach = max(abs(gate.cx - centre) for found in gates.values() for gate in found) + VIA_END
+    left, right = _pin_columns(cell)
+    own = {first: [g.cx for g in gates[first] if g.cx < centre], second: [g.cx for g in gates[second] if g.cx > centre]}
+    other = {first: [g.cx for g in gates[first] if g.cx > centre], second: [g.cx for g in gates[second] if g.cx < centre]}
+
+    # PINS, each joined along the pin row to a Via1 beside it
+    x_first, x_second = T.pin_x(left), T.pin_x(right)
+    via_first, via_second = round(centre - VIA_OFFSET, 4), round(centre + VIA_OFFSET, 4)
+    cell.pin(first, left, row)
+    cell.pin(second, right, row)
+    cell.wire(first, (x_first, y), (via_first, y))
+    cell.wire(second, (x_second, y), (via_second, y))
+
+    # GATES, to the pin row on the rail's own side and to the cross row on the other. Where one
+    # rail has more gates on a row than the other, the other's rise on past its via, so that both
+    # rails carry risers of the same heights.
+    targets = {net: sorted(((row if gate.cx in own[net] else cross), index) for index, gate in enumerate(gates[net]))
+               for net in (first, second)}
+    tops = {net: {} for net in (first, second)}
+    for (row_a, index_a), (row_b, index_b) in zip(targets[first], targets[second]):
+        tops[first][index_a] = tops[second][index_b] = max(row_a, row_b)
+    for net in (first, second):
+        for index, gate in enumerate(gates[net]):
+            rise(cell, (net, gate), tops[net].get(index, row if gate.cx in own[net] else cross))
+    _half(cell, first, row, centre - reach, via_first + VIA_END, own[first] + [via_first])
+    _half(cell, second, row, via_second - VIA_END, centre + reach, [via_second] + own[second])
+    if not other[first] and not other[second]:
+        return
+
+    # CROSSING
+    # First rail: Metal1 from its pin over the second pin, then Metal2 outwards on the cross row.
+    # Second rail: Metal2 from its via across the centre on the cross row.
+    up = round(centre + CROSS_OFFSET, 4)
+    narrow = T.METAL2_WIDTH / 2
+    cell.wire(first, (x_first, y), (x_first, yc), (up, yc), width=CONNECTOR)
+    _half(cell, first, cross, up - VIA_END, centre + reach, [up] + other[first])
+    cell.rect(second, via_second - narrow, min(y, yc) - narrow, via_second + narrow, max(y, yc) + narrow, T.METAL2)
+    _half(cell, second, cross, centre - reach, via_second + narrow, other[second])
 
 
 def _columns(cell, names, chain):
@@ -224,18 +364,7 @@ def rise(cell, column, row):
     return gate.cx, T.level(row)
 
 
-def pin_near(cell, net, x, row, side=None):
-    """Pin on the grid column nearest x, or the nearest on one side of it, joined to x along `row`."""
-    position = (x - T.SITE_WIDTH / 2) / T.SITE_WIDTH
-    # A point on the grid can come out a hair off it in floating point
-    column = {None: round, "left": lambda p: math.floor(p + 1e-6), "right": lambda p: math.ceil(p - 1e-6)}[side](position)
-    px, py = cell.pin(net, column, row)
-    if abs(px - x) > 1e-6:
-        cell.wire(net, (x, py), (px, py))
-    return px, py
-
-
-def _strap(cell, net, row, strips):
+def strap_strips(cell, net, row, strips):
     """Metal2 on `row` joining strips, each reaching down to the via where the strip is short."""
     y = T.level(row)
     for strip in strips:

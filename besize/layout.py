@@ -267,7 +267,7 @@ class CellLayout:
             extent = db.Region(view.cell.begin_shapes_rec(index)).bbox().moved(um(dx), um(dy))
             if not inside.contains(extent.p1) or not inside.contains(extent.p2):
                 raise LayoutError(f"{self.name}: {placed.name} lies outside the cell")
-        gap = T.ACTIV_SPACE
+        gap = T.ACTIV_SPACE - 1e-6  # exactly Act.b apart passes, whatever the rounding of the sum
         for other in {id(p): p for p in self.placed.values()}.values():
             if (placed.activ.x0 < other.activ.x1 + gap and other.activ.x0 < placed.activ.x1 + gap
                     and placed.activ.y0 < other.activ.y1 + gap and other.activ.y0 < placed.activ.y1 + gap):

@@ -61,6 +61,9 @@ def macro(gds, schematic, kind):
         index = layout.find_layer(*spec)
         metal[name] = db.Region(top.shapes(index)).merged() if index is not None else db.Region()
 
+    index = layout.find_layer(*T.VIA1)
+    via1 = db.Region(top.shapes(index)) if index is not None else db.Region()
+
     pins = {}
     for text_spec, (spec, name) in LAYERS.items():
         index = layout.find_layer(*text_spec)
@@ -79,15 +82,23 @@ def macro(gds, schematic, kind):
             under = metal[name].interacting(probe)
             if under.is_empty():
                 raise LefError(f"{schematic.name}: label {net} is not on {name}")
-            pins[net] = (name, under)
+            pins[net] = {name: under}
+            # A signal pin whose Metal1 goes up through Via1 is given as the Metal2 it reaches. The
+            # router then lands on the rail's own Metal2, and the Metal1 of the pin, which can
+            # run under clock tracks and beside a pair's other pin, stays an obstruction.
+            if name == "Metal1" and net not in POWER:
+                above = metal["Metal2"].interacting(via1.interacting(under))
+                if not above.is_empty():
+                    pins[net] = {"Metal2": above}
     missing = [port for port in schematic.ports if port not in pins]
     if missing:
         raise LefError(f"{schematic.name}: ports without a label: {', '.join(missing)}")
     names = sorted(pins)
     for i, first in enumerate(names):
         for second in names[i + 1:]:
-            if pins[first][0] == pins[second][0] and not (pins[first][1] & pins[second][1]).is_empty():
-                raise LefError(f"{schematic.name}: pins {first} and {second} share metal")
+            for name in set(pins[first]) & set(pins[second]):
+                if not (pins[first][name] & pins[second][name]).is_empty():
+                    raise LefError(f"{schematic.name}: pins {first} and {second} share metal")
 
     width, height = size.width() * dbu, size.height() * dbu
     lines = [f"MACRO {schematic.name}",
@@ -98,20 +109,21 @@ def macro(gds, schematic, kind):
              "  SYMMETRY X Y ;",
              f"  SITE {SITE} ;"]
     for net in schematic.ports:
-        name, region = pins[net]
         direction, use = pin_use(net)
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if net in POWER:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", f"      LAYER {name} ;"]
-        lines += [f"        RECT {' '.join(number(v) for v in r)} ;" for r in rectangles(region, dbu)]
+        lines.append("    PORT")
+        for name, region in pins[net].items():
+            lines.append(f"      LAYER {name} ;")
+            lines += [f"        RECT {' '.join(number(v) for v in r)} ;" for r in rectangles(region, dbu)]
         lines += ["    END", f"  END {net}"]
     obstruction = []
     for name, region in metal.items():
         rest = region.dup()
-        for pin_name, pin_region in pins.values():
-            if pin_name == name:
-                rest -= pin_region
+        for layers in pins.values():
+            if name in layers:
+                rest -= layers[name]
         rects = rectangles(rest, dbu)
         if rects:
             obstruction += [f"    LAYER {name} ;"] + [f"      RECT {' '.join(number(v) for v in r)} ;" for r in rects]

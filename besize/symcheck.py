@@ -211,7 +211,7 @@ def check(subckt, source):
         report.failures.append(f"rule 3 fails: the rising output ties unequal inner node counts: {listed}")
 
     # RULE 4
-    report.failures += device_failures(paths, nmos, pmos, inputs)
+    report.failures += device_failures(paths, nmos, pmos, inputs, footer)
     return report
 
 
@@ -330,7 +330,7 @@ def tied_nodes(output, report, elements, values):
     return reached
 
 
-def device_failures(paths, nmos, pmos, inputs):
+def device_failures(paths, nmos, pmos, inputs, footer):
     failures = []
 
     # LATCH
@@ -377,13 +377,24 @@ def device_failures(paths, nmos, pmos, inputs):
     discharge = [m6[node] for node in OUTPUTS + tuple(inner) if node in m6]
     failures += unequal("M6", discharge, lambda element: f"{'+'.join(element.devices)} on {node_of(element)}")
 
-    # OTHER nMOS
+    # F CLAMPS
+    # None, or one from F to VSS gated by each output, alike
+    clamps = {}
     for element in merged(device for device in nmos if device.gate not in {*inputs, "PC3", "DIS"}):
-        failures.append(f"rule 4 fails: nMOS {element} gated by {element.gate} between "
-                        f"{' and '.join(sorted(element.ends))} is no PDN device, footer or M6")
+        if element.gate in OUTPUTS and element.ends == frozenset((footer, "VSS")):
+            clamps[element.gate] = element
+        else:
+            failures.append(f"rule 4 fails: nMOS {element} gated by {element.gate} between "
+                            f"{' and '.join(sorted(element.ends))} is no PDN device, footer, M6 or F clamp")
+    if len(clamps) == 1:
+        (output,) = clamps
+        other = next(name for name in OUTPUTS if name != output)
+        failures.append(f"rule 4 fails: F clamp {clamps[output]} gated by {output}, none gated by {other}")
+    failures += unequal("F clamps", [clamps[output] for output in OUTPUTS if output in clamps],
+                        lambda element: f"{'+'.join(element.devices)} ({element.gate})")
 
     # FINGER LENGTHS
-    for element in list(latch.values()) + pdn + discharge:
+    for element in list(latch.values()) + pdn + discharge + list(clamps.values()):
         lengths = [l for _, l in element.sizes]
         if not alike_size(min(lengths), max(lengths)):
             fingers = ", ".join(f"{name} l={l:g}u" for name, l in zip(element.devices, lengths))

@@ -189,7 +189,7 @@ R11 to R15 come from the reading of the plan as changed for S1 to S4, and R16 to
 Third review
 ------------
 
-R20 to R24 come from the review of the second landing, which ran the project from a clean clone and measured what no bench covered. R25 to R29 come from the reading of the plan as changed for them. The latch well, the cell sides, the taps and symcheck's rule 4 are built. The matched pairs, the DIS track and the routed pairs are the next steps of the plan.
+R20 to R24 come from the review of the second landing, which ran the project from a clean clone and measured what no bench covered. R25 to R29 come from the reading of the plan as changed for them. The latch well, the cell sides, the taps, symcheck's rule 4 and the matched pairs in the cells are built. The DIS track and the routed pairs are the next steps of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +208,8 @@ R20 to R24 come from the review of the second landing, which ran the project fro
    * - R21 Input pairs wired unequally
      - A of cbspal_xor2d has 0.58 fF to VNW against 0.20 fF for A_N, and B of cbspal_and2d 0.41 fF against 0.09 fF for B_N, so each input edge moves up to 4 fJ between its driver and VNW.
      - Serious
-     - Matched pairs drawn as mirror images on adjacent pin columns, within the limits of R25.
-     - Not built. ``project:review:matched_pairs``.
+     - Matched pairs drawn as mirror images on adjacent pin columns, within the limits of R25 ("Row template", section Rail pairs).
+     - ``besize pairs`` on the extracted cells in ``make check``, ``tests/test_pairs.py`` (limits just past in both orders, a floating well, a missing rail, a garbled line, a missing netlist, an AC run of the extracted cbspal_bufd against the summed coupling) and ``tests/test_dualrail.py`` (each pair's Metal2 mirrors outside the crossing, pins on adjacent columns). cbspal_bufd meets the summed row at 0.018 fF; cbspal_and2d and cbspal_xor2d miss it at 0.039 and 0.036 fF (``project:pairs:cbspal_and2d``, ``project:pairs:cbspal_xor2d``).
    * - R22 Routed pairs unequal
      - In the routed addround4 the rails of a pair differ by up to 5.1 fF and 36 % of their mean.
      - Serious
@@ -229,7 +229,7 @@ R20 to R24 come from the review of the second landing, which ran the project fro
      - A pair 0.1 fF apart to VNW moves 1.09 fJ per transition, NED 0.24 on 7.9 fJ.
      - Serious
      - Differences to VNW, PC1 and PC3 summed over a cell's pairs within 0.02 fF, to VSS and DIS within 0.1 fF.
-     - Not built. ``project:review:matched_pairs``.
+     - ``besize pairs``, as for R21. VSS and DIS hold in all three cells. The summed row holds in cbspal_bufd (0.018 fF) and not in cbspal_and2d (0.039 fF) or cbspal_xor2d (0.036 fF).
    * - R26 The one-site tap needs its overhang
      - A one-site tap with its pSD inside its sides has 0.17 um2 of pSD against 0.25 um2 (pSD.k).
      - Serious

@@ -6,6 +6,7 @@ import pytest
 
 from besize import cell, cli
 from besize.cell import CellError, Corner, UsageError
+from besize.layout import load_recipe
 
 ROOT = Path(__file__).parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -112,7 +113,7 @@ def test_cell_run_writes_its_report(capsys):
     report = json.loads(Path("build/cell/cbspal_bufd/report.json").read_text())
     assert report["corner"] == "tt" and report["frequency_hz"] == pytest.approx(125e6)
     assert report["load_f"] == pytest.approx(10e-15)
-    assert report["area_um2"] == pytest.approx(20 * 0.48 * 7.14)
+    assert report["area_um2"] == pytest.approx(load_recipe(Path("cells/cbspal_bufd")).SITES * 0.48 * 7.14)
     assert report["drc"] == {}
     assert len(report["transitions"]) == 8
     assert {tuple(row["current"]) for row in report["transitions"]} == {(0,), (1,)}

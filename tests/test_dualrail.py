@@ -1,8 +1,11 @@
+from pathlib import Path
+
+import klayout.db as db
 import pytest
 
 from besize import template as T
-from besize.dualrail import Network, discharge_of, footer, inner_nodes, network_chain, pin_near
-from besize.layout import CellLayout, LayoutError
+from besize.dualrail import Network, _pin_columns, discharge_of, footer, inner_nodes, network_chain
+from besize.layout import CellLayout, LayoutError, load_recipe
 from besize.netlist import read
 
 
@@ -14,22 +17,48 @@ def cell(cases, tmp_path):
     return make
 
 
-@pytest.mark.parametrize("x, side, column", [
-    (1.19, None, 2),
-    (1.19, "left", 1),
-    (1.19, "right", 2),
-    (1.21, None, 2),
-    (1.21, "left", 2),
-    (1.21, "right", 3),
-    (1.20, None, 2),
-    (1.20, "left", 2),
-    (1.20, "right", 2),
-    (4.56, None, 9),
-    (4.56, "left", 9),
-    (4.56, "right", 9),
-])
-def test_pin_near(cell, x, side, column):
-    assert pin_near(cell(), "A", x, 3, side) == (pytest.approx(0.24 + 0.48 * column), pytest.approx(T.level(3)))
+DBU = 0.001
+
+
+def metal2(layout, net):
+    return layout.net_shapes[T.METAL2][net].merged()
+
+
+def mirrored(region, centre):
+    return region.transformed(db.Trans(db.Trans.M90, db.Vector(round(2 * centre / DBU), 0)))
+
+
+@pytest.fixture(scope="module")
+def xor2d(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("xor2d")
+    recipe = load_recipe(Path("cells/cbspal_xor2d"))
+    layout = CellLayout("cbspal_xor2d", recipe.SITES, recipe.KIND,
+                        read(Path("cells/cbspal_xor2d/cbspal_xor2d.spice")), directory / "devices")
+    recipe.draw(layout)
+    return layout
+
+
+@pytest.mark.parametrize("first, second", [("A", "A_N"), ("B", "B_N"), ("Y", "Y_N")])
+def test_pair_metal2_mirrors_but_for_the_crossing(xor2d, first, second):
+    centre = xor2d.width / 2
+    window = db.Region(db.Box(round((centre - 1.5) / DBU), -10000, round((centre + 1.5) / DBU), 20000))
+    one = metal2(xor2d, first) - window
+    other = mirrored(metal2(xor2d, second), centre) - window
+    assert not one.is_empty()
+    assert (one ^ other).is_empty()
+
+
+@pytest.mark.parametrize("first, second", [("A", "A_N"), ("B", "B_N"), ("Y", "Y_N")])
+def test_pair_pins_on_adjacent_columns(xor2d, first, second):
+    (x0, y0), (x1, y1) = xor2d.pins[first], xor2d.pins[second]
+    assert y0 == y1
+    assert x1 - x0 == pytest.approx(T.SITE_WIDTH)
+    assert (x0 + x1) / 2 == pytest.approx(xor2d.width / 2)
+
+
+def test_odd_cell_takes_no_pair(cell):
+    with pytest.raises(LayoutError, match="even number of sites"):
+        _pin_columns(CellLayout("network", 11, "cbspal", cell().schematic, cell().device_dir))
 
 
 def test_inner_nodes(cell):

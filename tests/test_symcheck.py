@@ -221,7 +221,31 @@ def test_dis_device_off_the_paths(cases):
 def test_nmos_of_no_known_role(cases):
     report = run(cases, "keeper_on_y_n", "cbspal_and2d")
     assert report.failures == ["rule 4 fails: nMOS XK1 w=0.5u l=0.45u gated by Y between VSS and Y_N "
-                               "is no PDN device, footer or M6"]
+                               "is no PDN device, footer, M6 or F clamp"]
+
+
+def test_f_clamps_pass(cases):
+    assert run(cases, "clamps_on_f", "cbspal_and2d").failures == []
+
+
+def test_one_f_clamp_fails(cases):
+    report = run(cases, "clamp_y_only", "cbspal_and2d")
+    assert report.failures == ["rule 4 fails: F clamp XM4Y w=0.5u l=0.45u gated by Y, none gated by Y_N"]
+
+
+@pytest.mark.parametrize("name, listed", [
+    ("clamp_y_wide", "XM4Y (Y) w=0.55u l=0.45u; XM4YN (Y_N) w=0.5u l=0.45u"),
+    ("clamp_yn_wide", "XM4Y (Y) w=0.5u l=0.45u; XM4YN (Y_N) w=0.55u l=0.45u"),
+])
+def test_unequal_f_clamps_fail(cases, name, listed):
+    report = run(cases, name, "cbspal_and2d")
+    assert report.failures == [f"rule 4 fails: F clamps unequal: {listed}"]
+
+
+def test_clamp_on_an_inner_node_fails(cases):
+    report = run(cases, "clamp_on_n1", "cbspal_and2d")
+    assert failed(report, "rule 4 fails: nMOS XM4Y")
+    assert failed(report, "rule 4 fails: nMOS XM4YN")
 
 
 def test_fingers_of_unequal_length(cases):

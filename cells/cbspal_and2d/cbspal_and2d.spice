@@ -15,6 +15,9 @@ XN4A Y_N A_N N4 VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 XN4B N4 A F VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 * pre-resolve footer
 XM3 F PC3 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=2 m=1
+* F held at VSS while either output is high, so that inputs falling in T3 cannot pull it below
+XM4Y F Y VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XM4YN F Y_N VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 * discharge
 XM6Y Y DIS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 XM6YN Y_N DIS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1

@@ -1,7 +1,7 @@
 from besize import dualrail
 
 KIND = "cbspal"
-SITES = 36
+SITES = 40
 
 
 def draw(cell):
@@ -11,5 +11,5 @@ def draw(cell):
 
     # Gates, left to right: B, A_N, B_N, B_N | A_N, A, B, A
     columns = left.columns + right.columns
-    dualrail.inputs(cell, columns, {"B_N": 12, "A_N": 13, "B": 14, "A": 15},
-                    {"B": (0, 9), "B_N": (3, 9), "A_N": (4, 9), "A": (7, 9)})
+    dualrail.cross_inputs(cell, "A", "A_N", columns, dualrail.INPUT_ROWS[0])
+    dualrail.cross_inputs(cell, "B", "B_N", columns, dualrail.INPUT_ROWS[1])

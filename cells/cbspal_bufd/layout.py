@@ -2,57 +2,45 @@ from besize import dualrail
 from besize import template as T
 
 KIND = "cbspal"
-SITES = 20
+SITES = 22
 
 GAP = T.ACTIV_SPACE
 RISE = dualrail.RISE_WIDTH
 LANDING = dualrail.LANDING
+INPUT_ROWS = (14, 15)  # pin row; the cross row is not used, each rail keeps to its side
 
 
 def draw(cell):
     centre = cell.width / 2
 
-    # NMOS ROW, mirrored about the centre, each data gate on a pin column
-    m3 = cell.place("XM3", centre - 0.98, ("F", "VSS", "F"))
-    half = cell.length("XN1") / 2
-    n1 = cell.place("XN1", T.pin_x(5) - half, ("Y", "F"))
-    n2 = cell.place("XN2", T.pin_x(14) - half, ("F", "Y_N"))
-    m6y = cell.place("XM6Y", n1.activ.x0 - GAP - cell.length("XM6Y"), ("VSS", "Y"))
-    m6yn = cell.place("XM6YN", n2.activ.x1 + GAP, ("Y_N", "VSS"))
+    # NMOS ROW, mirrored about the footer, each PDN device outside its M6 so that its input can
+    # rise clear of the latch
+    m3 = cell.place("XM3", centre - cell.length("XM3") / 2, ("F", "VSS", "F"))
+    m6y = cell.place("XM6Y", m3.activ.x0 - GAP - cell.length("XM6Y"), ("Y", "VSS"))
+    m6yn = cell.place("XM6YN", m3.activ.x1 + GAP, ("VSS", "Y_N"))
+    n1 = cell.place("XN1", m6y.activ.x0 - dualrail.OUTPUT_GAP - cell.length("XN1"), ("F", "Y"))
+    n2 = cell.place("XN2", m6yn.activ.x1 + dualrail.OUTPUT_GAP, ("Y_N", "F"))
 
     # LATCH
     m1, m2 = dualrail.place_latch(cell, centre, "Y", "Y_N")
 
     # VSS
-    for strip in (m6y.left, m3.strip("VSS")[0], m6yn.right):
+    for strip in (m6y.right, m3.strip("VSS")[0], m6yn.left):
         cell.rect("VSS", strip.x0, 0, strip.x1, strip.y1)
-
-    # bridges between neighbouring strips
-    def bridge(net, a, b):
-        cell.rect(net, a.x1, max(a.y0, b.y0), b.x0, min(a.y1, b.y1))
-    bridge("Y", m6y.right, n1.left)
-    bridge("F", n1.right, m3.left)
-    bridge("F", m3.right, n2.left)
-    bridge("Y_N", n2.right, m6yn.left)
-    cell.strap("F", 2, n1.right.cx, n2.left.cx)
+    dualrail.strap_strips(cell, "F", 2, [n1.left, *m3.strip("F"), n2.right])
 
     # OUTPUTS
-    # Each rail rises between its PDN device and its M6, runs under its latch device into the drain,
-    # and crosses over the island to the gate of the other device, Y on level 11 and Y_N on level 12.
-    under = dualrail.JOG
-    for net, pdn, drain, gate, row, column in (
-            ("Y", n1, m1.strip("Y")[0], m2.gate, 11, 5),
-            ("Y_N", n2, m2.strip("Y_N")[0], m1.gate, 12, 14)):
-        strip = pdn.strip(net)[0]
-        x = round(pdn.activ.x0 - GAP / 2 if net == "Y" else pdn.activ.x1 + GAP / 2, 4)
-        cell.rect(net, min(x - RISE / 2, strip.x0), strip.y0, max(x + RISE / 2, strip.x1), strip.y1)
-        cell.rect(net, x - RISE / 2, strip.y1, x + RISE / 2, T.level(13))
-        cell.wire(net, (x, under), (drain.cx, under))
-        cell.rect(net, drain.cx - RISE / 2, under, drain.cx + RISE / 2, drain.y0 + 0.1)
-        cell.strap(net, row, x, gate.cx)
-        cell.rect(net, gate.cx - RISE / 2, gate.y0, gate.cx + RISE / 2, T.level(row))
-        px, py = cell.pin(net, column, 13)
-        cell.wire(net, (x, py), (px, py))
+    # Each rail joins its PDN device and its M6 and rises between them to the jog under its latch
+    # device, then outside the island to the output pin row.
+    rises = {}
+    for net, pdn, m6, device, side in (("Y", n1, m6y, m1, "left"), ("Y_N", n2, m6yn, m2, "right")):
+        inner, outer = (pdn.right, m6.left) if side == "left" else (m6.right, pdn.left)
+        x = round((inner.x1 + outer.x0) / 2 if side == "left" else (outer.x1 + inner.x0) / 2, 4)
+        low, high = (inner, outer) if side == "left" else (outer, inner)
+        cell.rect(net, low.x0, max(low.y0, high.y0), high.x1, min(low.y1, high.y1))
+        cell.rect(net, x - RISE / 2, low.y1, x + RISE / 2, dualrail.JOG + RISE / 2)
+        rises[net] = dualrail.rise_to_drain(cell, net, device, side, x)
+    dualrail.cross_outputs(cell, "Y", "Y_N", rises, m1, m2)
 
     # CLOCKS
     for device in (m6y, m6yn):
@@ -61,6 +49,5 @@ def draw(cell):
     cell.wire("PC3", (m3.gate.cx, m3.gate.cy), (m3.gate.cx, T.level(T.TRACKS["PC3"])), width=LANDING)
     cell.track("PC3", m3.gate.cx, along="y")
 
-    # INPUTS, on the gate contacts, narrow between the strips
-    cell.pin("A_N", 5, 4, along="y")
-    cell.pin("A", 14, 4, along="y")
+    # INPUTS, two levels clear of the outputs' crossing, where A would couple more to Y than A_N to Y_N
+    dualrail.cross_inputs(cell, "A_N", "A", [("A_N", n1.gate), ("A", n2.gate)], INPUT_ROWS)

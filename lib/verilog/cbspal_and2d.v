@@ -26,17 +26,17 @@ module cbspal_and2d (Y, Y_N, A, A_N, B, B_N, PC1, PC3, DIS);
   end
 
   specify
-    (posedge PC1 => (Y +: A)) = (0.2195, 0.2195);
-    (negedge PC1 => (Y +: 1'b0)) = (0.0706, 0.0706);
-    (posedge PC1 => (Y_N +: A)) = (0.2327, 0.2327);
-    (negedge PC1 => (Y_N +: 1'b0)) = (0.0735, 0.0735);
-    $setup(A, posedge PC1, 0.0312);
-    $hold(negedge PC1, A, -2.9688);
-    $setup(A_N, posedge PC1, 0.0312);
-    $hold(negedge PC1, A_N, -2.9688);
-    $setup(B, posedge PC1, 0.0781);
-    $hold(negedge PC1, B, -2.9688);
-    $setup(B_N, posedge PC1, 0.0781);
-    $hold(negedge PC1, B_N, -2.9688);
+    (posedge PC1 => (Y +: A)) = (0.2722, 0.2722);
+    (negedge PC1 => (Y +: 1'b0)) = (0.0813, 0.0813);
+    (posedge PC1 => (Y_N +: A)) = (0.2753, 0.2753);
+    (negedge PC1 => (Y_N +: 1'b0)) = (0.0827, 0.0827);
+    $setup(A, posedge PC1, 0.0156);
+    $hold(negedge PC1, A, -0.5625);
+    $setup(A_N, posedge PC1, 0.0156);
+    $hold(negedge PC1, A_N, -0.5625);
+    $setup(B, posedge PC1, 0.0156);
+    $hold(negedge PC1, B, -0.5938);
+    $setup(B_N, posedge PC1, 0.0156);
+    $hold(negedge PC1, B_N, -0.5938);
   endspecify
 endmodule

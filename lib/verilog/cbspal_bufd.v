@@ -26,13 +26,13 @@ module cbspal_bufd (Y, Y_N, A, A_N, PC1, PC3, DIS);
   end
 
   specify
-    (posedge PC1 => (Y +: A)) = (0.104, 0.104);
-    (negedge PC1 => (Y +: 1'b0)) = (0.0516, 0.0516);
-    (posedge PC1 => (Y_N +: A)) = (0.1067, 0.1067);
+    (posedge PC1 => (Y +: A)) = (0.1081, 0.1081);
+    (negedge PC1 => (Y +: 1'b0)) = (0.0521, 0.0521);
+    (posedge PC1 => (Y_N +: A)) = (0.1079, 0.1079);
     (negedge PC1 => (Y_N +: 1'b0)) = (0.0521, 0.0521);
     $setup(A, posedge PC1, 0.1562);
-    $hold(negedge PC1, A, -0.0625);
+    $hold(negedge PC1, A, -0.0938);
     $setup(A_N, posedge PC1, 0.1562);
-    $hold(negedge PC1, A_N, -0.0625);
+    $hold(negedge PC1, A_N, -0.0938);
   endspecify
 endmodule

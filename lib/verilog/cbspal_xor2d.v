@@ -26,17 +26,17 @@ module cbspal_xor2d (Y, Y_N, A, A_N, B, B_N, PC1, PC3, DIS);
   end
 
   specify
-    (posedge PC1 => (Y +: A)) = (0.225, 0.225);
-    (negedge PC1 => (Y +: 1'b0)) = (0.0724, 0.0724);
-    (posedge PC1 => (Y_N +: A)) = (0.2405, 0.2405);
+    (posedge PC1 => (Y +: A)) = (0.2396, 0.2396);
+    (negedge PC1 => (Y +: 1'b0)) = (0.0759, 0.0759);
+    (posedge PC1 => (Y_N +: A)) = (0.2382, 0.2382);
     (negedge PC1 => (Y_N +: 1'b0)) = (0.0755, 0.0755);
-    $setup(A, posedge PC1, -0.0469);
+    $setup(A, posedge PC1, -0.0156);
     $hold(negedge PC1, A, -2.9688);
-    $setup(A_N, posedge PC1, -0.0469);
+    $setup(A_N, posedge PC1, -0.0156);
     $hold(negedge PC1, A_N, -2.9688);
-    $setup(B, posedge PC1, 0.0938);
+    $setup(B, posedge PC1, 0.0781);
     $hold(negedge PC1, B, -2.9688);
-    $setup(B_N, posedge PC1, 0.0938);
+    $setup(B_N, posedge PC1, 0.0781);
     $hold(negedge PC1, B_N, -2.9688);
   endspecify
 endmodule

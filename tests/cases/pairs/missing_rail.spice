@@ -1,0 +1,8 @@
+* cbspal_xor2d with no C line on B_N
+.subckt cbspal_xor2d A A_N B B_N Y Y_N PC1 PC3 DIS VNW VSS
+Cw0 A VSS 1.6257e-16
+Cw1 A_N VSS 1.6257e-16
+Cw2 B VSS 6.332e-16
+Cw3 Y VSS 4.405e-16
+Cw4 Y_N VSS 4.405e-16
+.ends cbspal_xor2d

@@ -6,8 +6,8 @@ A cell library on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos) f
 
 | cell | function | sites | state |
 | --- | --- | --- | --- |
-| cbspal_bufd | Y = A, dual rail | 20 | drawn, DRC, LVS and abutment clean, symcheck passes |
-| cbspal_and2d | Y = A & B, dual rail, SyAL split of paths | 36 | drawn, DRC, LVS and abutment clean, symcheck passes |
+| cbspal_bufd | Y = A, dual rail | 22 | drawn, DRC, LVS and abutment clean, symcheck passes |
+| cbspal_and2d | Y = A & B, dual rail, SyAL split of paths, F clamps | 40 | drawn, DRC, LVS and abutment clean, symcheck passes |
 | cbspal_xor2d | Y = A ^ B, dual rail | 36 | drawn, DRC, LVS and abutment clean, symcheck passes |
 | hv_inv_x1 | Y = !A, static | 5 | drawn, DRC, LVS and abutment clean |
 | tap | NWell tie to VNW, substrate tie to VSS | 4 | drawn, DRC, LVS and abutment clean |
@@ -27,9 +27,9 @@ The flow needs these tools on PATH, as they are on the project's machines: Magic
 | command | does |
 | --- | --- |
 | `make lib` | draws every cell into build/gds, then `besize lib --corners tt,ss` extracts and characterises them and writes build/lib, build/verilog and build/lef, then `make block` places, routes and streams addround4 into build/block |
-| `make check` | runs the unit tests, extracts the CBSPAL cells and runs `besize symcheck` on each, runs `besize setuphold --corners tt,ss`, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
+| `make check` | runs the unit tests, extracts the CBSPAL cells and runs `besize symcheck` and `besize pairs` on each, runs `besize setuphold --corners tt,ss`, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
 
-`besize draw [CELL ...]` and `besize lib [CELL ...] [--corners tt,ss] [--jobs N]` are the steps behind `make lib`, and `besize lef [CELL ...]` writes the LEF alone. `besize lib` characterises on the netlists of `signoff extract`, with one ngspice run per core, and writes the Liberty file of each corner, one Verilog model per cell and the LEF ("Liberty and Verilog views" in doc/). `besize setuphold` runs each CBSPAL cell at its Liberty setup and hold and 30 % short of them, and exits 1 unless each case works at the value and is disturbed short of it, or is listed in signoff/pending. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks and that its devices match (rule 4: M1 and M2 alike, every PDN device alike, one M6 on each output, an M6 on every inner node or on none, all M6 alike), on its schematic and on the netlist that `signoff extract` writes, and exits 1 when any rule fails. `besize cell CELL [--corner tt] [--pc 12.5MHz] [--load 10f]` draws a CBSPAL cell, runs the kit's run_drc.py on it between two taps, extracts it and runs its energy bench at one frequency, then prints the energy of every transition with NED, NSD, delay and area and writes build/cell/CELL/report.json. The benches themselves (benches/energy_*.sp) run under `signoff run`, which judges the specification's rows at tt and ss. After a signoff run, `build/venv/bin/python benches/energy_report.py build/signoff/cbspal --name "..."` rewrites the table and plot of "Energy, balance and delay of the CBSPAL cells". `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss. After `make lib`, `build/venv/bin/python benches/study/one_site_fill.py` runs the kit's DRC on one-site fills between cells, the reason there is none ("Row template"). The committed LEF, Liberty and Verilog views in lib/ must equal the ones just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef, build/lib/*.lib to lib/liberty and build/verilog/*.v to lib/verilog. `build/venv/bin/python benches/kit_comparison.py` rewrites the table of "hv_inv_x1 against the kit's sg13g2_inv_1" from the committed Liberty files.
+`besize draw [CELL ...]` and `besize lib [CELL ...] [--corners tt,ss] [--jobs N]` are the steps behind `make lib`, and `besize lef [CELL ...]` writes the LEF alone. `besize lib` characterises on the netlists of `signoff extract`, with one ngspice run per core, and writes the Liberty file of each corner, one Verilog model per cell and the LEF ("Liberty and Verilog views" in doc/). `besize setuphold` runs each CBSPAL cell at its Liberty setup and hold and 30 % short of them, and exits 1 unless each case works at the value and is disturbed short of it, or is listed in signoff/pending. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks and that its devices match (rule 4: M1 and M2 alike, every PDN device alike, one M6 on each output, an M6 on every inner node or on none, all M6 alike), on its schematic and on the netlist that `signoff extract` writes, and exits 1 when any rule fails. `besize pairs CELL [--netlist PATH]` sums the C lines of the extracted netlist (build/extracted/CELL.spice) from each rail of the pairs A, A_N, B, B_N and Y, Y_N to VSS, VNW, PC1, PC3 and DIS, counting a floating well as VNW, and exits 1 when the differences to VNW, PC1 and PC3 summed over the pairs exceed 0.02 fF or one pair's difference to VSS or DIS exceeds 0.1 fF. `besize cell CELL [--corner tt] [--pc 12.5MHz] [--load 10f]` draws a CBSPAL cell, runs the kit's run_drc.py on it between two taps, extracts it and runs its energy bench at one frequency, then prints the energy of every transition with NED, NSD, delay and area and writes build/cell/CELL/report.json. The benches themselves (benches/energy_*.sp) run under `signoff run`, which judges the specification's rows at tt and ss. After a signoff run, `build/venv/bin/python benches/energy_report.py build/signoff/cbspal --name "..."` rewrites the table and plot of "Energy, balance and delay of the CBSPAL cells". `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss, among them benches/study/footer_t3.py, which prints the lowest footer node F and inner node in T3 and the power-clock energy of each vector of a two-input cell with return-to-zero inputs. After `make lib`, `build/venv/bin/python benches/study/one_site_fill.py` runs the kit's DRC on one-site fills between cells, the reason there is none ("Row template"). The committed LEF, Liberty and Verilog views in lib/ must equal the ones just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef, build/lib/*.lib to lib/liberty and build/verilog/*.v to lib/verilog. `build/venv/bin/python benches/kit_comparison.py` rewrites the table of "hv_inv_x1 against the kit's sg13g2_inv_1" from the committed Liberty files.
 
 CI runs .ci/run, which checks that the tools are present and then runs `make lib` and `make check`.
 
@@ -37,13 +37,13 @@ CI runs .ci/run, which checks that the tools are present and then runs `make lib
 
 block/addround4.v is the first routed block: nine hv_inv_x1 make the complement rails of p, k and en, four cbspal_and2d gate k with en and four cbspal_bufd carry p in stage 1 (PC1, PC3, DIS1), and four cbspal_xor2d give s and s_N in stage 2 (PC2, PC4, DIS2). `make block` (part of `make lib`) runs block/addround4.tcl in OpenROAD, checks the rows with `python -m besize.rows` and writes the GDS with block/stream.py. signoff's routed check reads build/block/addround4.odb and addround4.gds.
 
-The script follows the architecture rather than a global placer. The taps go in first (`tapcell -distance 18 -tapcell_master tap -endcap_master tap`). tapcell puts a tap every 17.28 um in the top and bottom rows and every 34.56 um in the rows between, so the block has four rows: static entry, stage 1, stage 2 and static entry, bottom to top, and a two-input CBSPAL cell fits between the taps of its stage's row. The script then packs each row's cells in bit order into the gaps between its taps, never leaving a single site, because the tap is four sites wide and no fill is one site wide. It stops if `detailed_placement` moves a cell to another row. Every gap left over is filled with fill_3 and fill_2. The supply is a Metal1 follow-pin grid with Metal4 straps and pins. Each stage row carries its PC1, PC3 and DIS as special Metal2 wires, at the heights of the cells' tracks read from the LEF, from its pin at the left die edge over the whole row. Signals route on Metal3 to Metal5, because Metal2 runs along the rows, and reach the Metal1 pins by a Via1 and Via2 stack. That stack only fits between the rails with a Via2 whose Metal2 is a 0.69 um bar along them, so the script reads a copy of the kit's technology LEF, written to build/block, in which that via is the only default Via2.
+The script follows the architecture rather than a global placer. The taps go in first (`tapcell -distance 18 -tapcell_master tap -endcap_master tap`). tapcell puts a tap every 17.28 um in the top and bottom rows and every 34.56 um in the rows between, so the block has four rows: static entry, stage 1, stage 2 and static entry, bottom to top, and a two-input CBSPAL cell fits between the taps of its stage's row. The script then packs each row's cells in bit order into the gaps between its taps, never leaving a single site, because the tap is four sites wide and no fill is one site wide. It stops if `detailed_placement` moves a cell to another row. Every gap left over is filled with fill_3 and fill_2. The supply is a Metal1 follow-pin grid with Metal4 straps and pins. Each stage row carries its PC1, PC3 and DIS as special Metal2 wires, at the heights of the cells' tracks read from the LEF, from its pin at the left die edge over the whole row. Signals route on Metal3 to Metal5, because Metal2 runs along the rows. They reach the pins of hv_inv_x1 on Metal1 by a Via1 and Via2 stack, and the pins of the CBSPAL cells on the Metal2 of each rail ("Row template", section Rail pairs). The stack only fits between the rails with a Via2 whose Metal2 is a 0.69 um bar along them, so the script reads a copy of the kit's technology LEF, written to build/block, in which that via is the only default Via2.
 
 | figure | value |
 | --- | --- |
 | die | 236.16 x 42.84 um |
 | core | 216.96 x 28.56 um, four rows of 452 sites (6196.4 um2) |
-| cells other than taps and fill | 1415.43 um2, 22.8 % of the core |
+| cells other than taps and fill | 1497.69 um2, 24.2 % of the core |
 | largest distance from any point of a cell to a tap in its row | 17.28 um |
 | DIS1 and DIS2 rails | 226.56 um each |
 | router violations | 0 |

@@ -32,32 +32,32 @@ hv_xor2_x1 is a schematic only (cells/hv_xor2_x1/hv_xor2_x1.spice), not drawn. I
 
 <!-- energy table: written by benches/energy_report.py, do not edit by hand -->
 
-Made from the signoff run of .ci/run in a clean clone of commit 0da7852 (2026-12-20, 8 cores, 689 s). E is the mean over the transitions of the worse drive, in fJ.
+Made from the signoff run of 2026-12-20 on the working tree of the matched-pairs commit (8 cores). E is the mean over the transitions of the worse drive, in fJ.
 
 | cell | corner | frequency | mean E | E_dis | E - E_dis | NED | NSD | NED ratio | energy ratio | delay ns | forward bias V |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cbspal_bufd | tt | 1.25 MHz | 65.4 | 56.6 | 8.8 | 0.031 | 0.0139 | 0.026 | 1.11 | 0.056 | 0.345 |
-| cbspal_bufd | tt | 12.5 MHz | 69.1 | 56.6 | 12.5 | 0.032 | 0.0142 | 0.026 | 1.17 | 0.056 | 0.422 |
-| cbspal_bufd | tt | 125 MHz | 84.3 | 56.4 | 27.9 | 0.033 | 0.0158 | 0.027 | 1.44 | 0.104 | 0.562 |
-| cbspal_bufd | ss | 1.25 MHz | 52.9 | 45.8 | 7.1 | 0.038 | 0.0139 | 0.031 | 1.12 | 0.086 | 0.283 |
-| cbspal_bufd | ss | 12.5 MHz | 56.9 | 45.8 | 11.2 | 0.032 | 0.0146 | 0.026 | 1.22 | 0.087 | 0.377 |
-| cbspal_bufd | ss | 125 MHz | 74.6 | 45.5 | 29.1 | 0.034 | 0.0164 | 0.028 | 1.60 | 0.209 | 0.540 |
-| cbspal_and2d | tt | 1.25 MHz | 185.0 | 148.9 | 36.2 | 0.472 | 0.1731 | 0.382 | 3.22 | 0.080 | 0.356 |
-| cbspal_and2d | tt | 12.5 MHz | 188.2 | 148.8 | 39.4 | 0.290 | 0.1124 | 0.235 | 3.19 | 0.081 | 0.440 |
-| cbspal_and2d | tt | 125 MHz | 216.0 | 148.3 | 67.7 | 0.148 | 0.0499 | 0.119 | 3.69 | 0.214 | 0.607 |
-| cbspal_and2d | ss | 1.25 MHz | 147.7 | 120.4 | 27.3 | 0.446 | 0.1604 | 0.364 | 3.19 | 0.123 | 0.296 |
-| cbspal_and2d | ss | 12.5 MHz | 152.6 | 120.2 | 32.4 | 0.254 | 0.0881 | 0.207 | 3.26 | 0.125 | 0.398 |
-| cbspal_and2d | ss | 125 MHz | 187.6 | 119.3 | 68.2 | 0.131 | 0.0429 | 0.106 | 4.03 | 0.379 | 0.590 |
-| cbspal_xor2d | tt | 1.25 MHz | 192.8 | 149.0 | 43.8 | 0.576 | 0.2442 | 0.465 | 3.36 | 0.082 | 0.359 |
-| cbspal_xor2d | tt | 12.5 MHz | 193.8 | 148.8 | 44.9 | 0.344 | 0.1193 | 0.278 | 3.29 | 0.083 | 0.439 |
-| cbspal_xor2d | tt | 125 MHz | 219.5 | 148.2 | 71.3 | 0.154 | 0.0637 | 0.124 | 3.74 | 0.222 | 0.612 |
-| cbspal_xor2d | ss | 1.25 MHz | 152.5 | 120.5 | 32.0 | 0.543 | 0.2279 | 0.442 | 3.31 | 0.127 | 0.339 |
-| cbspal_xor2d | ss | 12.5 MHz | 155.9 | 120.2 | 35.7 | 0.292 | 0.1053 | 0.237 | 3.33 | 0.129 | 0.418 |
-| cbspal_xor2d | ss | 125 MHz | 189.8 | 119.2 | 70.5 | 0.166 | 0.0618 | 0.134 | 4.08 | 0.390 | 0.596 |
+| cbspal_bufd | tt | 1.25 MHz | 70.7 | 60.4 | 10.2 | 0.017 | 0.0072 | 0.014 | 1.20 | 0.056 | 0.346 |
+| cbspal_bufd | tt | 12.5 MHz | 74.5 | 60.4 | 14.1 | 0.009 | 0.0042 | 0.008 | 1.26 | 0.056 | 0.427 |
+| cbspal_bufd | tt | 125 MHz | 89.9 | 60.2 | 29.7 | 0.003 | 0.0013 | 0.002 | 1.53 | 0.105 | 0.559 |
+| cbspal_bufd | ss | 1.25 MHz | 57.3 | 49.0 | 8.3 | 0.018 | 0.0090 | 0.015 | 1.22 | 0.086 | 0.289 |
+| cbspal_bufd | ss | 12.5 MHz | 61.4 | 48.9 | 12.5 | 0.007 | 0.0031 | 0.005 | 1.31 | 0.087 | 0.380 |
+| cbspal_bufd | ss | 125 MHz | 79.2 | 48.6 | 30.6 | 0.002 | 0.0009 | 0.002 | 1.70 | 0.209 | 0.537 |
+| cbspal_and2d | tt | 1.25 MHz | 192.0 | 161.2 | 30.8 | 0.094 | 0.0376 | 0.077 | 3.25 | 0.090 | 0.361 |
+| cbspal_and2d | tt | 12.5 MHz | 199.3 | 160.8 | 38.5 | 0.077 | 0.0319 | 0.063 | 3.38 | 0.092 | 0.448 |
+| cbspal_and2d | tt | 125 MHz | 238.8 | 159.9 | 78.9 | 0.067 | 0.0277 | 0.054 | 4.08 | 0.252 | 0.628 |
+| cbspal_and2d | ss | 1.25 MHz | 155.6 | 130.5 | 25.1 | 0.099 | 0.0376 | 0.080 | 3.33 | 0.139 | 0.302 |
+| cbspal_and2d | ss | 12.5 MHz | 163.8 | 130.0 | 33.8 | 0.076 | 0.0308 | 0.061 | 3.50 | 0.142 | 0.406 |
+| cbspal_and2d | ss | 125 MHz | 213.4 | 128.8 | 84.6 | 0.072 | 0.0309 | 0.058 | 4.58 | 0.432 | 0.609 |
+| cbspal_xor2d | tt | 1.25 MHz | 194.6 | 148.4 | 46.1 | 0.098 | 0.0389 | 0.081 | 3.37 | 0.083 | 0.356 |
+| cbspal_xor2d | tt | 12.5 MHz | 195.5 | 148.2 | 47.3 | 0.084 | 0.0342 | 0.068 | 3.32 | 0.084 | 0.439 |
+| cbspal_xor2d | tt | 125 MHz | 222.3 | 147.6 | 74.7 | 0.076 | 0.0339 | 0.061 | 3.79 | 0.222 | 0.612 |
+| cbspal_xor2d | ss | 1.25 MHz | 153.8 | 120.0 | 33.9 | 0.104 | 0.0424 | 0.086 | 3.32 | 0.127 | 0.295 |
+| cbspal_xor2d | ss | 12.5 MHz | 157.4 | 119.7 | 37.6 | 0.083 | 0.0351 | 0.067 | 3.36 | 0.130 | 0.397 |
+| cbspal_xor2d | ss | 125 MHz | 192.7 | 118.8 | 74.0 | 0.080 | 0.0362 | 0.065 | 4.14 | 0.388 | 0.596 |
 
 | hv_xor2_x1 | corner | frequency | mean E | NED |
 | --- | --- | --- | --- | --- |
-| | tt | 1.25 MHz | 58.9 | 1.205 |
+| | tt | 1.25 MHz | 59.1 | 1.202 |
 | | tt | 12.5 MHz | 58.9 | 1.237 |
 | | tt | 125 MHz | 58.6 | 1.242 |
 | | ss | 1.25 MHz | 47.0 | 1.212 |
@@ -100,11 +100,58 @@ The latch of every CBSPAL cell now sits in an NWell island tied to PC1, folded i
 - After recovery the high rail now runs down with PC1 until its drain junction into the island conducts, so the forward bias is the residue over PC1 at 0 V. With return-to-zero inputs it stays at 0.09 to 0.33 V. With static inputs the other rail is held at 0 V through T4, the conducting pMOS turns off sooner, and only the junction takes the rail down before DIS fires: 0.28 to 0.36 V at 1.25 MHz, 0.38 to 0.44 V at 12.5 MHz and 0.54 to 0.61 V at 125 MHz. The plan keeps it below 0.4 V, which these figures pass only at 1.25 MHz (``project:review:forward_bias``). The vertical PNP of rail, island and substrate is not in the kit's models.
 - The low rail of the two-input cells at 125 MHz and ss is at 0.43 to 0.44 V in mid T3, against 0.82 V before.
 
+## Rail pairs and the F clamp
+
+The two rails of each pair are now drawn as mirror images, with their pins on adjacent columns at the centre of the cell ("Row template", section Rail pairs). `besize pairs` sums the extracted capacitance of each rail to the fixed nets. The table gives the differences, first rail less second, in fF. "Before" is the cells of commit f93ffa3, drawn and extracted again with `signoff extract` on 2026-12-20. "After" is the layout of this commit.
+
+| cell | pair | VSS | VNW | PC1 | PC3 | DIS |
+| --- | --- | --- | --- | --- | --- | --- |
+| cbspal_bufd | A, A_N | 0.0000 / -0.0014 | 0.0000 / 0.0000 | 0.0000 / -0.0041 | 0.0000 / -0.0004 | 0.0000 / 0.0000 |
+| cbspal_bufd | Y, Y_N | -0.1115 / -0.0141 | -0.0290 / -0.0043 | 0.1534 / 0.0086 | 0.0001 / 0.0007 | 0.0000 / 0.0000 |
+| cbspal_and2d | A, A_N | 0.1607 / 0.0531 | 0.0627 / 0.0006 | -0.0343 / 0.0053 | 0.0030 / 0.0006 | 0.0133 / 0.0000 |
+| cbspal_and2d | B, B_N | 0.4799 / 0.0528 | 0.1540 / 0.0143 | 0.0085 / -0.0021 | 0.0035 / 0.0000 | 0.0134 / 0.0000 |
+| cbspal_and2d | Y, Y_N | -0.0601 / -0.0044 | -0.0021 / -0.0075 | 0.2426 / 0.0085 | 0.0001 / 0.0007 | 0.0000 / 0.0000 |
+| cbspal_xor2d | A, A_N | 0.6531 / 0.0292 | 0.2730 / -0.0002 | -0.0243 / 0.0074 | 0.0063 / 0.0006 | 0.0267 / 0.0000 |
+| cbspal_xor2d | B, B_N | -0.0419 / 0.0366 | -0.0153 / 0.0115 | 0.0394 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0000 |
+| cbspal_xor2d | Y, Y_N | -0.0506 / -0.0042 | -0.0021 / -0.0075 | 0.2426 / 0.0086 | 0.0001 / 0.0007 | 0.0000 / 0.0000 |
+
+Summed over a cell's pairs, the differences to VNW, PC1 and PC3 fell from 0.182 to 0.018 fF (cbspal_bufd), from 0.511 to 0.039 fF (cbspal_and2d) and from 0.603 to 0.036 fF (cbspal_xor2d). cbspal_bufd meets the 0.02 fF of the template; the two-input cells do not and are listed. The crossing of Y and Y_N takes 0.017 fF of it in every cell.
+
+The pairs alone were not enough for cbspal_and2d. A first signoff run on the working tree with the matched pairs and nothing else gave these NED ratios, against the landing of the latch well (commit 0da7852) and this run:
+
+| cell | corner | 1.25 MHz | 12.5 MHz | 125 MHz |
+| --- | --- | --- | --- | --- |
+| cbspal_bufd | tt | 0.026 / 0.077 / 0.014 | 0.026 / 0.060 / 0.008 | 0.027 / 0.034 / 0.002 |
+| cbspal_bufd | ss | 0.031 / 0.077 / 0.015 | 0.026 / 0.057 / 0.005 | 0.028 / 0.029 / 0.002 |
+| cbspal_and2d | tt | 0.382 / 0.228 / 0.077 | 0.235 / 0.159 / 0.063 | 0.119 / 0.083 / 0.054 |
+| cbspal_and2d | ss | 0.364 / 0.187 / 0.080 | 0.207 / 0.128 / 0.061 | 0.106 / 0.064 / 0.058 |
+| cbspal_xor2d | tt | 0.465 / 0.081 / 0.081 | 0.278 / 0.068 / 0.068 | 0.124 / 0.068 / 0.061 |
+| cbspal_xor2d | ss | 0.442 / 0.086 / 0.086 | 0.237 / 0.067 / 0.067 | 0.134 / 0.066 / 0.065 |
+
+Three changes came after the first run:
+
+- cbspal_bufd's input pair moved from level 12 to level 14. On level 12 its Metal1 ran beside the Metal1 of the outputs' crossing, and A had 0.317 fF to Y against 0.197 fF from A_N to Y_N. An input falling in T3 beside the high output takes that coupling times VDD^2 from PC1, so the difference showed in NED.
+- cbspal_and2d holds F at VSS while either output is high, with an nMOS from F to VSS gated by each output (XM4Y, XM4YN, 0.5 um each, beside the output's M6). In T3 the footer is off and the falling inputs of the conducting path pushed F to -0.42 V, so the off device over an inner node tied to F leaked from the high rail for AB = 01 and 10 only. The cell grew from 36 to 40 sites. cbspal_xor2d has the same dip of F, but in every vector exactly one path under the high rail leaks, so it keeps no clamp. The same clamps added to its extracted netlist (the pairs-only layout, run with `signoff sim`) raised its NED ratio at 1.25 MHz and ss from 0.086 to 0.098.
+- The outputs of the two-input cells rise at both ends of each network at mirror positions, so that the gates at the two ends of a chain see the same output beside them. With the inner rise in the gap beside the M6, A of cbspal_and2d had 0.54 fF to Y_N against 0.31 fF for A_N.
+
+The F clamps alone (second run on the working tree) brought cbspal_and2d to 0.142 and 0.145 at 1.25 MHz and 0.118 and 0.113 at 12.5 MHz (tt and ss); the rises at both ends did the rest. benches/study/footer_t3.py runs the extracted cell with return-to-zero inputs and prints the lowest F and inner node in T3 and the power-clock energy of each vector (12.5 MHz, 2026-12-20):
+
+| cell | corner | lowest F, V | lowest inner node, V | E_clock by AB = 00, 01, 10, 11, fJ |
+| --- | --- | --- | --- | --- |
+| cbspal_and2d, matched pairs only | tt | -0.418 to -0.436 | -0.426 to -0.440 | 38.3, 44.9, 47.7, 39.3 |
+| cbspal_and2d, matched pairs only | ss | -0.356 to -0.377 | not measured | 32.4, 35.4, 38.4, 33.6 |
+| cbspal_and2d, this commit | tt | -0.004 | -0.123 to -0.155 | 37.4, 37.8, 40.6, 38.1 |
+| cbspal_and2d, this commit | ss | -0.005 | -0.112 to -0.137 | 32.9, 33.2, 35.5, 33.5 |
+| cbspal_xor2d, this commit | tt | -0.420 to -0.422 | -0.428 to -0.429 | 48.4, 47.0, 48.1, 45.6 |
+| cbspal_xor2d, this commit | ss | -0.360 to -0.363 | -0.371 to -0.373 | 38.6, 37.2, 38.5, 36.2 |
+
+With the clamps the inner nodes still fall to about -0.15 V, because the lower device of a path turns off while its gate is still falling, and AB = 10 still costs 2.5 to 3 fJ more than the others. `besize pairs` also prints each input's coupling to Y and Y_N, which has no limit in the template but enters E through the falling inputs. In cbspal_and2d the sums over the inputs that are high with the high output are now 0.595, 0.601, 0.546 and 0.570 fF for AB = 00, 01, 10 and 11, against 0.319, 0.325, 0.545 and 0.507 fF before the rises moved.
+
 ## Findings
 
-- DIS dominates the energy even more. At VDD it costs 56.6 fJ a cycle in cbspal_bufd and 148.9 to 149.0 fJ in the two-input cells, against 8.8 to 71.3 fJ for the rest. That is 0.96 and 2.5 of the reference's mean, so no energy-ratio row can be met with DIS at VDD. DIS sits on level 5 beside PC3 on level 6, and 2.12 fF (cbspal_bufd) and 3.82 fF (two-input cells) of its wiring is coupling to PC3, from the extracted netlists of this run. The DIS study is not run yet.
-- cbspal_bufd meets its NED-ratio rows at 0.026 to 0.031, against 0.052 to 0.098 before.
-- The two-input cells miss their NED-ratio rows, more than before at 1.25 and 12.5 MHz: 0.38 and 0.46 at 1.25 MHz and tt. With the latch energy gone, what is left of E - E_dis depends on the input pairs. With static inputs it is 4.4 to 10.3 fJ (cbspal_xor2d, tt, 1.25 MHz), and E_vnw moves it by up to 2.9 fJ with A, the unequal coupling of the input pairs to VNW that design review R21 describes. With return-to-zero inputs the clock energy depends on the vector that falls in T3 (37.6 to 51.5 fJ for cbspal_xor2d, 26.7 to 43.4 fJ for cbspal_and2d). The matched pairs, and a new look at the T3 leak of cbspal_and2d, are the next step of the plan.
+- Every NED-ratio row is met at tt and ss: 0.002 to 0.015 for cbspal_bufd, 0.054 to 0.080 for cbspal_and2d and 0.061 to 0.086 for cbspal_xor2d. Before the matched pairs the two-input cells stood at 0.106 to 0.465. Section Rail pairs and the F clamp gives the steps.
+- Every delay row is met. The slowest is cbspal_and2d at 125 MHz and ss, 0.432 ns, up from 0.379 ns with the F clamps on its outputs.
+- DIS dominates the energy even more. At VDD it costs 60.4 fJ a cycle in cbspal_bufd, 148.4 fJ in cbspal_xor2d and 161.2 fJ in cbspal_and2d, against 8.3 to 84.6 fJ for the rest. No energy-ratio row can be met with DIS at VDD. Of the DIS wiring, 2.37 fF (cbspal_bufd), 4.20 fF (cbspal_and2d) and 3.82 fF (cbspal_xor2d) is coupling to PC3 on the level beside it, from the extracted netlists of this run. The DIS study is not run yet.
 - ngspice's noise is small beside these figures. The four repeats of each cbspal_bufd transition differ by at most 0.04 fJ.
 
 ## Checks of the energy integral and the delay
@@ -129,9 +176,9 @@ The faults check of the same signoff run gave:
 
 | fault | row or command | clean, tt / ss | with the fault, tt / ss | verdict |
 | --- | --- | --- | --- | --- |
-| no_m6_bufd | bufd_ned_ratio_12m5 | 0.026 / 0.026 | 0.582 / 0.544 | caught |
-| no_m6_xor2d | xor2d_ned_ratio_12m5 | 0.278 / 0.237, fails already | not run | listed |
-| ecrl_and2d_ned | and2d_ned_ratio_12m5 | 0.235 / 0.207, fails already | not run | listed |
+| no_m6_bufd | bufd_ned_ratio_12m5 | 0.008 / 0.005 | 0.551 / 0.520 | caught |
+| no_m6_xor2d | xor2d_ned_ratio_12m5 | 0.068 / 0.067 | 0.084 / 0.083 | missed, listed |
+| ecrl_and2d_ned | and2d_ned_ratio_12m5 | 0.063 / 0.061 | 0.421 / 0.398 | caught |
 | ecrl_and2d_sym | besize symcheck cbspal_and2d | passes | exits 1 on rule 1 | caught |
 
-no_m6_xor2d and ecrl_and2d_ned stay listed until the two-input cells meet their rows. symcheck's rule 4 now also refuses both M6 faults on the schematic.
+Without the M6 on Y, the residue on Y of cbspal_xor2d drains through an on device into an inner node's M6 while the inputs rise in T1, as the plan expects, and NED moves by less than the row allows. The case stays in and is listed (``cbspal:faults:no_m6_xor2d``). symcheck's rule 4 refuses both M6 faults on the schematic.

@@ -14,7 +14,7 @@ Every cell of cbspal_hv sits on one row template. The site cbspal_site is 0.48 u
 | ThickGateOx | whole cell, side to side, and 0.42 um past each edge | TGO.e between cells, TGO.a round the tap's ties |
 | DIS, PC3, PC1 | Metal2, 0.20 um, on levels 5, 6 and 8 (2.10, 2.52, 3.36 um) | CBSPAL cells only |
 | clock track ends | on both sides of the cell | abutted CBSPAL cells of one stage join their tracks, as they join the rails |
-| signal pins | Via1 landings centred on x = 0.24 + 0.48 i, y = 0.42 j | no pin on a clock track's level and none under Metal2 of the cell |
+| signal pins | Metal1 landings centred on x = 0.24 + 0.48 i, y = 0.42 j, the two pins of a pair on the columns either side of the centre | no pin on a clock track's level; a pin under its own net's Metal2 takes that Metal2 into its LEF pin |
 | gate length | 0.45 um nMOS, 0.40 um pMOS | Gat.a3, Gat.a4 |
 | device width | 0.30 um to 4.00 um per finger, 0.05 um grid | |
 
@@ -40,7 +40,7 @@ The stack from the bottom edge is then 0.58 um to the nMOS, the nMOS width, 1.24
 | 16 | 6.72 um | 0.67 um | four fingers of 0.5 um, an island 8.9 um wide |
 | 17 | 7.14 um | 1.09 um | two fingers of 1.0 um, an island 5.8 um wide |
 
-We chose N = 17. The latch keeps its 2.0 um per device in two fingers of 1.0 um, and the island of cbspal_bufd fits a 20-site cell with 1.92 um to either side. At N = 16 the four-finger latch needs a 26-site cbspal_bufd, 36 % more area than 20 sites at N = 17. The design review's estimate of 1.45 um for one nMOS and one pMOS width at N = 15 assumed the nMOS could start at 0.42 um, but pSD.j1 to the tap's pSD holds them at 0.58 um.
+We chose N = 17. The latch keeps its 2.0 um per device in two fingers of 1.0 um, and the island of cbspal_bufd fits a 20-site cell with 1.92 um to either side (22 sites since the rail pairs, see below). At N = 16 the four-finger latch needs a 26-site cbspal_bufd, 36 % more area than 20 sites at N = 17. The design review's estimate of 1.45 um for one nMOS and one pMOS width at N = 15 assumed the nMOS could start at 0.42 um, but pSD.j1 to the tap's pSD holds them at 0.58 um.
 
 ## Wells, ties and taps
 
@@ -76,9 +76,9 @@ cbspal_and2d and cbspal_xor2d share one floorplan, drawn by besize/dualrail.py f
 | --- | --- |
 | M6 of the inner nodes of PDN-1 | N1, VSS, N2 |
 | PDN-1 | Y, N1, F, N2, Y |
-| M6 of Y | Y, VSS |
+| M6 of Y, with the F clamp gated by Y where the cell has one | Y, VSS (, F) |
 | M3 | F, VSS, F |
-| M6 of Y_N | VSS, Y_N |
+| M6 of Y_N, with the F clamp gated by Y_N | (F,) VSS, Y_N |
 | PDN-2 | Y_N, inner, F, inner, Y_N |
 | M6 of the inner nodes of PDN-2 | inner, VSS, inner |
 
@@ -88,9 +88,32 @@ The latch and its island sit over the three middle devices, so that no data gate
 | --- | --- |
 | 2 | F across the middle, the inner node on the cell side of each network |
 | 3 | the inner node on the footer side of each network |
-| 4 | the two output ends of each network |
+| 4 | the two output ends of each network, and the gate of the output's F clamp |
 | 5, 6, 8 | DIS, PC3, PC1 |
-| 10, 11 | Y and Y_N over the island to the latch gates |
-| 12 to 15 | data inputs, one level each |
+| 10, 11 | Y and Y_N: pin row and cross row |
+| 12, 13 | A and A_N: pin row and cross row |
+| 14, 15 | B and B_N: cross row and pin row |
 
-The output's via on the outer end of a network sits 0.08 um off the strip, away from the first gate contact, so the network keeps 0.25 um from the M6 beside it. Output pins are on level 9 and input pins on level 9 or 10, where the cell has no Metal2.
+cbspal_and2d holds an F clamp gated by each output, which widens it to 40 sites ("Energy, balance and delay of the CBSPAL cells", section Rail pairs and the F clamp). cbspal_xor2d has none and stays at 36 sites.
+
+Each output rises at both ends of its network, 0.08 um off the end strip away from the end gate, up to its pin row, and jogs from the inner rise under its latch device into the drain. The data gates at the two ends of a network then have the same output beside them. With a rise only at the inner end, A of cbspal_and2d (a gate at the outer end) had 0.14 fF more to VSS than A_N (a gate at the inner end). With the inner rise in the gap beside the M6 and a second rise outside the island, A had 0.54 fF to Y_N against 0.31 fF for A_N.
+
+## Rail pairs
+
+The two rails of a pair are drawn as mirror images about the cell's centre, and their pins sit on the two grid columns either side of it, in one row, so that the block can reach a pair with one wire. Each pair takes two Metal2 levels. On the pin row the first rail runs from its pin to the left and the second to the right, and on the cross row the other way round. Each rail's gates on its own side are joined on the pin row and those on the other side on the cross row, and both rows reach equally far out, to the outermost gate of the pair. A rail with both gates on one side (A and B_N of cbspal_and2d) keeps the other half as a stub.
+
+Two rails that change sides must cross once, and the crossing is the one place where they are not mirror images. The first rail runs on Metal1 from its pin, over the second pin, to a Via1 past the centre (0.72 um for the outputs, 1.2 um for the inputs), and the second runs on Metal2 across the centre on the cross row. The outputs' crossing lies over the latch, between their pin row on level 10 and the gate bars. Their pins take their Via1 themselves (the first with its Metal2 ends along the row, the second with them up and down), which leaves only 0.235 um of the pin row open between PC1 and the crossing. The input pins are joined to a Via1 0.72 um from the centre on Metal1.
+
+Each gate rises to its pair's pin row or cross row. Where one rail has more gates on one row than the other, a riser of the other goes on past its via, so that both rails carry risers of equal heights. The latch keeps its gate bars 0.185 um from the output pins (M1.b), which took 0.02 um more between the latch devices and the island's tie. cbspal_bufd is 22 sites: its input gates must rise outside the latch, so its PDN devices sit outside their M6, and the cell is 0.96 um wider. Its input pair has no crossing and sits on level 14, two levels above the outputs' crossing. On level 12, A had 0.317 fF to Y against 0.197 fF from A_N to Y_N, because A's Metal1 ran beside the Metal1 of Y's crossing; on level 14 the two are 0.062 and 0.048 fF.
+
+The LEF gives each signal pin as the Metal2 that its Via1 reach, on the pin row and the cross row. The Metal1 of a pin, which runs under the clock tracks in the risers and beside the other pin of the pair, is an obstruction. With the Metal1 as the pin, the router of addround4 dropped Via1 on the input risers under DIS1 and shorted p[0] to p[3] to it.
+
+`besize pairs CELL` checks the extracted cell. The figures of this layout (run of 2026-12-20, `signoff extract` of the layout of this commit) are:
+
+| cell | VNW, PC1 and PC3, summed | largest to VSS | largest to DIS |
+| --- | --- | --- | --- |
+| cbspal_bufd | 0.0181 fF | 0.014 fF | 0.0000 fF |
+| cbspal_and2d | 0.0395 fF | 0.053 fF | 0.0000 fF |
+| cbspal_xor2d | 0.0364 fF | 0.037 fF | 0.0000 fF |
+
+cbspal_bufd meets the summed row, and the two-input cells miss it and are listed in signoff/pending. The outputs' crossing alone takes 0.017 fF of it in every cell. It sits just above the island, where Metal1 of Y and Metal2 of Y_N see the NWell on PC1 at different heights. In cbspal_and2d, A and B have a gate at the outer end of a network where A_N and B_N have theirs at the inner end. The tops of the two AND paths under Y_N are A and A_N, and the tops of those under Y are B and B_N, so no order of the SyAL paths avoids it.
