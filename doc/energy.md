@@ -32,7 +32,7 @@ hv_xor2_x1 is a schematic only (cells/hv_xor2_x1/hv_xor2_x1.spice), not drawn. I
 
 <!-- energy table: written by benches/energy_report.py, do not edit by hand -->
 
-Made from the signoff run of 2026-12-20 on the working tree of the matched-pairs commit (8 cores). E is the mean over the transitions of the worse drive, in fJ.
+Made from the signoff run of .ci/run in a clean clone of commit 3230886 (2026-12-20, 8 cores, 1437 s in all). E is the mean over the transitions of the worse drive, in fJ.
 
 | cell | corner | frequency | mean E | E_dis | E - E_dis | NED | NSD | NED ratio | energy ratio | delay ns | forward bias V |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
