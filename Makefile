@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.py))))
 CBSPAL := $(filter cbspal_%,$(CELLS))
 
-.PHONY: setup lib block check test symcheck pairs setuphold signoff extract study clean
+.PHONY: setup lib block check test extracted symcheck pairs setuphold signoff extract study clean
 
 setup: $(VENV)/.installed
 
@@ -31,13 +31,15 @@ block:
 test: setup
 	$(BIN)/python -m pytest -q
 
-symcheck: setup
+# The CBSPAL cells as signoff extracts them, read by symcheck, pairs and the studies
+extracted: setup
 	signoff extract signoff/cbspal.toml $(CBSPAL)
+
+symcheck: extracted
 	for cell in $(CBSPAL); do $(BIN)/python -m besize symcheck $$cell || exit 1; done
 
 # A cell whose pairs miss a limit (a last line of FAIL) passes only while signoff/pending lists it
-pairs: setup
-	signoff extract signoff/cbspal.toml $(CBSPAL)
+pairs: extracted
 	for cell in $(CBSPAL); do \
 		$(BIN)/python -m besize pairs $$cell > build/pairs_$$cell.txt; status=$$?; cat build/pairs_$$cell.txt; \
 		if [ $$status -eq 0 ]; then continue; fi; \
@@ -61,7 +63,7 @@ setuphold: setup
 check: test symcheck pairs setuphold signoff
 
 study: lib
-	signoff extract signoff/cbspal.toml $(CBSPAL)
+	$(MAKE) extracted
 	benches/study/run.sh build/extracted/cbspal_bufd.spice
 	for cell in cbspal_and2d cbspal_xor2d; do for corner in tt ss; do \
 		$(BIN)/python benches/study/footer_t3.py --cell $$cell --corner $$corner || exit 1; done; done

@@ -91,13 +91,18 @@ def bench_deck(cell):
 
 # DECK
 
+def models(corner, pdk_root):
+    """The kit's hv models and the temperature of a corner, as deck lines."""
+    return [f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_{corner.process}",
+            f".temp {corner.temp}"]
+
+
 def assemble(deck, corner, netlist, period, cload, pdk_root):
     """The bench as ngspice runs it: our header in place of the title, one frequency, our load."""
     lines = Path(deck).read_text().splitlines()
     header = [
         f"* {Path(deck).stem} at {corner.name}, {corner.vdd} V, {corner.temp} C",
-        f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_{corner.process}",
-        f".temp {corner.temp}",
+        *models(corner, pdk_root),
         f".param vdd={corner.vdd}",
         f".include {Path(netlist).resolve()}",
     ]

@@ -24,7 +24,6 @@ OUTER_VIA = 0.08  # the output's via on a chain's outer end, moved off the strip
 # but for the crossing at the centre, where the first rail is Metal1 and the second Metal2.
 OUTPUT_ROWS = (10, 11)  # pin row, cross row; the pin row shields the crossing from PC1
 INPUT_ROWS = ((12, 13), (15, 14))
-PIN_OFFSET = T.SITE_WIDTH / 2  # 0.24
 VIA_OFFSET = 3 * T.SITE_WIDTH / 2  # an input pin's Via1, clear of the other pin
 CROSS_OFFSET = 5 * T.SITE_WIDTH / 2  # where the first rail comes up to its cross row
 CONNECTOR = 0.16  # Metal1 of the first rail, M1.b over the second rail's pin
@@ -201,9 +200,8 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
         for end, x in ((outer_end, outer_x), (inner_end, riser)):
             cell.rect(net, min(end.x0, x - LANDING / 2), end.y0, max(end.x1, x + LANDING / 2), end.y1)
             cell.rect(net, x - RISE_WIDTH / 2, end.y0, x + RISE_WIDTH / 2, top)
-        if network.outer is not None:
-            strip = network.outer.strip(net)[0]
-            cell.rect(net, min(strip.cx, riser), strip.y0, max(strip.cx, riser), strip.y1)
+        strip = network.outer.strip(net)[0]
+        cell.rect(net, min(strip.cx, riser), strip.y0, max(strip.cx, riser), strip.y1)
         # The output's strap also takes the gate of its F clamp
         clamps = [gate.cx for gate, gate_net in zip(network.outer.gates, gate_nets(cell, network.outer)) if gate_net == net]
         cell.strap(net, LEVEL_OUTPUT, outer_x, riser, *clamps, along="y")
@@ -329,14 +327,13 @@ def cross_inputs(cell, first, second, columns, rows):
     # GATES, to the pin row on the rail's own side and to the cross row on the other. Where one
     # rail has more gates on a row than the other, the other's rise on past its via, so that both
     # rails carry risers of the same heights.
-    targets = {net: sorted(((row if gate.cx in own[net] else cross), index) for index, gate in enumerate(gates[net]))
-               for net in (first, second)}
-    tops = {net: {} for net in (first, second)}
-    for (row_a, index_a), (row_b, index_b) in zip(targets[first], targets[second]):
-        tops[first][index_a] = tops[second][index_b] = max(row_a, row_b)
+    targets = {net: [row if gate.cx in own[net] else cross for gate in gates[net]] for net in (first, second)}
+    heights = [max(pair) for pair in zip(sorted(targets[first]), sorted(targets[second]))]
     for net in (first, second):
-        for index, gate in enumerate(gates[net]):
-            rise(cell, (net, gate), tops[net].get(index, row if gate.cx in own[net] else cross))
+        order = sorted(range(len(gates[net])), key=lambda index: targets[net][index])
+        for rank, index in enumerate(order):
+            top = heights[rank] if rank < len(heights) else targets[net][index]
+            rise(cell, (net, gates[net][index]), top)
     _half(cell, first, row, centre - reach, via_first + VIA_END, own[first] + [via_first])
     _half(cell, second, row, via_second - VIA_END, centre + reach, [via_second] + own[second])
     if not other[first] and not other[second]:

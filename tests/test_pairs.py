@@ -62,6 +62,15 @@ def test_bufd_has_no_b_pair(cases, capsys):
     assert "summed over 2 pairs" in out
 
 
+def test_input_to_output_coupling_is_reported_without_a_limit(cases, capsys):
+    assert run(cases, "input_to_output") == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "    A to Y, Y_N: 0.3100, 0.2700 fF" in out
+    assert "    A_N to Y, Y_N: 0.0000, 0.0480 fF" in out
+    assert "    B to Y, Y_N: 0.0000, 0.0000 fF" in out
+    assert not [line for line in out if line.startswith("    Y to Y")]
+
+
 # LIMITS
 
 def test_exactly_at_the_limits_passes(cases, capsys):
@@ -201,11 +210,3 @@ def test_ac_current_into_a_matches_the_summed_coupling():
     assert tool == pytest.approx(1.456e-17)
     assert simulated == pytest.approx(tool, rel=0.02)
 
-
-def test_input_to_output_coupling_is_reported_without_a_limit(cases, capsys):
-    assert run(cases, "input_to_output") == 0
-    out = capsys.readouterr().out.splitlines()
-    assert "    A to Y, Y_N: 0.3100, 0.2700 fF" in out
-    assert "    A_N to Y, Y_N: 0.0000, 0.0480 fF" in out
-    assert "    B to Y, Y_N: 0.0000, 0.0000 fF" in out
-    assert not [line for line in out if line.startswith("    Y to Y")]

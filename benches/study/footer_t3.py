@@ -1,10 +1,5 @@
-"""Footer node F of an extracted two-input CBSPAL cell in T3, with return-to-zero inputs.
-
-In T3 the footer is off while the inputs of the conducting path fall, which pushes F below VSS.
-For each vector the deck prints the lowest F and the power-clock energy of the cycle.
-
-    build/venv/bin/python benches/study/footer_t3.py [--cell cbspal_and2d] [--corner tt] [--pc 12.5MHz]
-"""
+"""Lowest footer node F and inner node in T3, and the power-clock energy of each vector, of an
+extracted two-input CBSPAL cell with return-to-zero inputs."""
 import argparse
 import os
 import re
@@ -15,9 +10,8 @@ from besize import cell
 VECTORS = [(0, 0), (0, 0), (0, 1), (1, 0), (1, 1)]  # the first cycle is the warm-up
 
 DECK = """{cell} footer node in T3
-.lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_{process}
+{models}
 .include {netlist}
-.temp {temp}
 .param vdd={vdd} per={per} ph={{per/4}}
 vpc0 pc0 0 pulse(0 {vdd} 0 {{ph}} {{ph}} {{ph}} {{per}})
 vpc1 pc1 0 pulse(0 {vdd} {{ph}} {{ph}} {{ph}} {{ph}} {{per}})
@@ -58,13 +52,13 @@ def deck(cell_name, netlist, corner, per, pdk_root):
             f"meas tran eclk integ pclk from={t0:.6g} to={t0 + per:.6g}",
             f'echo "cycle {k} a={a} b={b} floor=$&floor inner=$&inner eclk=$&eclk"',
         ]
-    return DECK.format(cell=cell_name, pdk_root=pdk_root, process=corner.process, netlist=Path(netlist).resolve(), temp=corner.temp,
+    return DECK.format(cell=cell_name, models="\n".join(cell.models(corner, pdk_root)), netlist=Path(netlist).resolve(),
                        vdd=corner.vdd, per=per, drive="\n".join(drive), step=per / 4000, stop=cycles * per,
                        measures="\n".join(measures))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--pc", default="12.5MHz")
     parser.add_argument("--cell", default="cbspal_and2d", choices=("cbspal_and2d", "cbspal_xor2d"))
