@@ -62,8 +62,10 @@ setuphold: setup
 
 check: test symcheck pairs setuphold signoff
 
+# The DIS study runs every swing and M6 variant of the three cells, about 80 ngspice runs
 study: lib
 	$(MAKE) extracted
+	$(BIN)/python benches/study/dis_swing.py
 	benches/study/run.sh build/extracted/cbspal_bufd.spice
 	for cell in cbspal_and2d cbspal_xor2d; do for corner in tt ss; do \
 		$(BIN)/python benches/study/footer_t3.py --cell $$cell --corner $$corner || exit 1; done; done

@@ -7,12 +7,14 @@ cbspal_xor2d energy, balance and delay against hv_xor2_x1
 * Cycle k applies bit k of each pattern. Cycle 0 is the warm-up, then the cell and
 * the reference run the de Bruijn sequence of AB = 11, 00 00 01 00 10 00 11 01 01 10 01 11 10 10 11 11.
 .param per=80n ph={per/4} cload=10f edge=0.2n
+.param dis_swing=1.2
 .param cycles=17 pat_a=128161 pat_b=105353 ref_a=128161 ref_b=105353
 .func bit(pattern, k) {floor(pattern/pow(2, k)) - 2*floor(pattern/pow(2, k + 1))}
 .func now(pattern) {bit(pattern, floor(time/per))}
 .func before(pattern) {bit(pattern, floor(time/per) - 1)}
 .func held(pattern) {before(pattern) + (now(pattern) - before(pattern))*min(1, (time - per*floor(time/per))/edge)}
 .csparam vdd={vdd}
+.csparam dis_swing={dis_swing}
 .csparam cycles={cycles}
 .csparam pat_a={pat_a}
 .csparam pat_b={pat_b}
@@ -25,7 +27,7 @@ cbspal_xor2d energy, balance and delay against hv_xor2_x1
 vpc0 pc0 0 pulse(0 {vdd} 0 {ph} {ph} {ph} {per})
 vpc1 pc1 0 pulse(0 {vdd} {ph} {ph} {ph} {ph} {per})
 vpc3 pc3 0 pulse({vdd} 0 {ph} {ph} {ph} {ph} {per})
-vdis dis 0 pulse(0 {vdd} 0 {per/16} {per/16} {per/8} {per})
+vdis dis 0 pulse(0 {min(dis_swing, vdd)} 0 {per/16} {per/16} {per/8} {per})
 vnw vnw 0 {vdd}
 vedge edge 0 pulse(0 1 0 {edge} {edge} {ph} {per})
 redge edge 0 1meg
@@ -68,7 +70,8 @@ cy_x y_x 0 {cload}
 .control
 set num_threads=1
 let half = vdd/2
-echo "bench cbspal_xor2d inputs 2 vdd $&vdd cycles $&cycles"
+let dis_v = min(dis_swing, vdd)
+echo "bench cbspal_xor2d inputs 2 vdd $&vdd dis $&dis_v cycles $&cycles"
 
 foreach per 800n 80n 8n
   alterparam per=$per
@@ -94,6 +97,7 @@ foreach per 800n 80n 8n
     let t0 = k*period
     let t1 = t0 + period
     let tdis = t0 + period/16
+    let tramp = t0 + period/4
     let thold = t0 + 5*period/8
     let tend = t1 - period/16
     let a = floor(pat_a/2^k) - 2*floor(pat_a/2^(k + 1))
@@ -111,12 +115,13 @@ foreach per 800n 80n 8n
       meas tran vyn find v(yn_{$drive}) at=$&thold
       meas tran delay trig v(pc1) val=$&half rise=1 td=$&t0 targ v(high_{$drive}) val=$&half rise=1 td=$&t0
       meas tran fwd max fwd_{$drive} from=$&t0 to=$&t1
-      echo "cycle $per $drive $&k a=$&a b=$&b y=$&f eclk=$&eclk qdis=$&qdis evnw=$&evnw vy=$&vy vyn=$&vyn delay=$&delay fwd=$&fwd"
+      meas tran vt1 find v(high_{$drive}) at=$&tramp
+      echo "cycle $per $drive $&k a=$&a b=$&b y=$&f eclk=$&eclk qdis=$&qdis evnw=$&evnw vy=$&vy vyn=$&vyn delay=$&delay fwd=$&fwd t1=$&vt1"
     end
 
     meas tran evnw integ pvnw_x from=$&t0 to=$&t1
     meas tran vy find v(y_x) at=$&tend
-    echo "cycle $per x $&k a=$&xa b=$&xb y=$&xf eclk=0 qdis=0 evnw=$&evnw vy=$&vy vyn=0 delay=0 fwd=0"
+    echo "cycle $per x $&k a=$&xa b=$&xb y=$&xf eclk=0 qdis=0 evnw=$&evnw vy=$&vy vyn=0 delay=0 fwd=0 t1=0"
     let k = k + 1
   end
 end

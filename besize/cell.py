@@ -257,7 +257,7 @@ def run(cell, corner_name, hertz, cload, pdk_root=None, out=print):
 
     tag = energy.label(period)
     report = {
-        "cell": cell, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+        "cell": cell, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "dis_v": bench.dis_swing,
         "frequency_hz": hertz, "period_s": period, "load_f": cload,
         "area_um2": area(cell, "build/gds"),
         "drc": violations,
@@ -285,7 +285,7 @@ def print_report(report, out=print):
             f"{row['e_dis_fj']:8.2f} {row['e_vnw_fj']:7.2f} {row['delay_ns']:9.3f}")
     figures = report["figures"]
     out(f"NED {figures['ned']:.4f}  NSD {figures['nsd']:.4f}  mean E {figures['e_mean_fj']:.2f} fJ  "
-        f"E_dis {figures['e_dis_fj']:.2f} fJ  delay {figures['delay_ns']:.3f} ns")
+        f"E_dis {figures['e_dis_fj']:.2f} fJ at DIS {report['dis_v']:g} V  delay {figures['delay_ns']:.3f} ns")
     out(f"against hv_xor2_x1: NED ratio {figures['ned_ratio']:.4f}  energy ratio {figures['e_ratio']:.3f}")
     drc_text = "clean" if not report["drc"] else ", ".join(f"{rule} {count}" for rule, count in report["drc"].items())
     out(f"area {report['area_um2']:g} um2  DRC between taps: {drc_text}")

@@ -7,6 +7,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import template as T
 from . import waveform as W
 from .cell import CellError, corners, ngspice
 
@@ -92,6 +93,18 @@ def evaluate(expression, vector):
     return int(eval(text, {"__builtins__": {}}))
 
 
+def dis_level(corner):
+    """Height of the DIS pulse, the library's swing or the corner's supply where that is lower."""
+    swing = T.DIS_SWING
+    if isinstance(swing, bool) or not isinstance(swing, (int, float)) or not swing > 0:
+        raise CellError(f"besize.template.DIS_SWING is {swing!r}, not a voltage above 0")
+    return min(swing, corner.vdd)
+
+
+def pin_high(pin, corner):
+    return dis_level(corner) if pin == "DIS" else corner.vdd
+
+
 def ports(cell):
     text = (Path("cells") / cell / f"{cell}.spice").read_text()
     match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
@@ -133,7 +146,7 @@ class Point:
 
 
 def cbspal_points(cell, corner, rail, vector, other_load):
-    vdd = corner.vdd
+    vdd, dis = corner.vdd, dis_level(corner)
     edge = EDGE_NS * 1e-9
     points = []
     for slew, load in itertools.product(SLEWS_NS, loads(cell)):
@@ -144,7 +157,7 @@ def cbspal_points(cell, corner, rail, vector, other_load):
         sources = {
             "PC1": [(0, 0), (t_up, 0), (t_up + length, vdd), (t_down, vdd), (t_down + length, 0)],
             "PC3": [(0, vdd)],
-            "DIS": [(0, vdd), (t_dis, vdd), (t_dis + edge, 0)],
+            "DIS": [(0, dis), (t_dis, dis), (t_dis + edge, 0)],
         }
         for pin in CELLS[cell].inputs:
             sources[pin] = [(0, vdd * vector[pin])]
@@ -160,14 +173,15 @@ def pin_points(cell, corner):
     vdd = corner.vdd
     edge = EDGE_NS * 1e-9
     gap = 2e-9
-    sources = {"PC1": [(0, 0)], "PC3": [(0, vdd)], "DIS": [(0, vdd)]}
+    sources = {"PC1": [(0, 0)]}
     marks = {}
     t = gap
-    for pin, start in (("DIS", vdd), ("PC3", vdd)):
-        sources[pin] += [(t, start), (t + edge, vdd - start)]
+    for pin in ("DIS", "PC3"):
+        level = pin_high(pin, corner)
+        sources[pin] = [(0, level), (t, level), (t + edge, 0)]
         marks[f"{pin}/first"] = t
         t += gap
-        sources[pin] += [(t, vdd - start), (t + edge, start)]
+        sources[pin] += [(t, 0), (t + edge, level)]
         marks[f"{pin}/second"] = t
         t += gap
     for pin in CELLS[cell].pairs:
@@ -243,7 +257,7 @@ def leakage_deck(cell, corner, netlist, states, pdk_root):
     lines += [".control", "set num_threads=1"]
     for name, state in states:
         for pin in sources:
-            lines.append(f"alter v{pin.lower()} dc = {corner.vdd * state[pin]:.6g}")
+            lines.append(f"alter v{pin.lower()} dc = {pin_high(pin, corner) * state[pin]:.6g}")
         lines.append("op")
         terms = [f"v({pin.lower()})*v{pin.lower()}#branch" for pin in sources] + [f"{corner.vdd}*vvnw#branch"]
         lines.append(f"let power = -({' + '.join(terms)})")
@@ -397,7 +411,7 @@ def measure_pins(job, corner, point, data):
     for mark, moment in point.marks.items():
         pin, _ = mark.split("/")
         window = (moment - 0.2e-9, moment + edge + 1.5e-9)
-        found[mark] = abs(charge(data, pin, *window)) / corner.vdd
+        found[mark] = abs(charge(data, pin, *window)) / pin_high(pin, corner)
         if pin in CELLS[job.cell].pairs:
             found[mark.replace(pin, f"{pin}_N", 1)] = abs(charge(data, f"{pin}_N", *window)) / corner.vdd
     return found

@@ -54,11 +54,11 @@ def side_vector(cell, pin):
 
 def cycle(corner, period):
     """Four-phase waveforms of one stage for one period from the start of T1."""
-    vdd, quarter = corner.vdd, period / 4
+    vdd, dis, quarter = corner.vdd, C.dis_level(corner), period / 4
     return {
         "PC1": [(0, 0), (quarter, 0), (2 * quarter, vdd), (3 * quarter, vdd), (period, 0)],
         "PC3": [(0, vdd), (quarter, vdd), (2 * quarter, 0), (3 * quarter, 0), (period, vdd)],
-        "DIS": [(0, 0), (period / 16, vdd), (3 * period / 16, vdd), (quarter, 0)],
+        "DIS": [(0, 0), (period / 16, dis), (3 * period / 16, dis), (quarter, 0)],
     }
 
 
@@ -100,6 +100,7 @@ def cycle_energy(case, corner, point, data):
     time, period = data["time"], point.marks["period"]
     vdd = corner.vdd
     clocks = sum(W.integral(time, -data[f"v({pin})"] * data[f"i(v{pin})"], 0, period) for pin in ("pc1", "pc3"))
+    # A lower DIS swing is made from the same supply, so its charge is lost at VDD, not at the swing.
     dis = vdd * C.charge(data, "DIS", 0, 3 * period / 16)
     vnw = C.supply_energy(data, vdd, 0, period)
     return clocks + dis + vnw

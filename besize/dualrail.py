@@ -13,9 +13,9 @@ LANDING = T.VIA1_SIZE + 2 * T.VIA1_SIDE  # a gate rising to its track is as wide
 # Metal2 straps over the nMOS row
 LEVEL_INNER_SIDE = 2  # inner node between F and the output at the cell side, and F across the middle
 LEVEL_INNER_CENTRE = 3
-LEVEL_OUTPUT = 4  # the two output ends of a chain
 # Each output jogs under its latch device into the drain, between the DIS landings and the pMOS strips
 JOG = 2.58
+TIE_RAISE = 0.03  # the island's tie above the PC1 track, M1.b over the PC3 landing at the centre
 OUTER_VIA = 0.08  # the output's via on a chain's outer end, moved off the strip away from the first gate contact
 
 # RAIL PAIRS
@@ -53,11 +53,24 @@ def inner_nodes(cell, path):
     return nodes
 
 
-def discharge_of(cell, node):
+def discharge_of(cell, node, required=True):
     for device in cell.schematic.devices.values():
         if device.gate == "DIS" and {device.drain, device.source} == {node, "VSS"}:
             return device.name
-    raise LayoutError(f"{cell.name}: no M6 on {node}")
+    if required:
+        raise LayoutError(f"{cell.name}: no M6 on {node}")
+    return None
+
+
+def inner_discharge(cell, nodes):
+    """M6 of the inner nodes, in order: one on every node or none at all."""
+    found = [discharge_of(cell, node, required=False) for node in nodes]
+    if all(found):
+        return found
+    if any(found):
+        missing = [node for node, name in zip(nodes, found) if name is None]
+        raise LayoutError(f"{cell.name}: no M6 on {', '.join(missing)}, though other inner nodes have one")
+    return []
 
 
 def clamp_of(cell, output, node_f):
@@ -124,13 +137,14 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
     names, strips, inner = network_chain(cell, left, node_f)
     x = (centre - cell.length(name_m3) / 2 - GAP - outer_length(cell, left.output, node_f)
          - OUTPUT_GAP - cell.chain_length(names))
-    if inner:
-        x -= OUTPUT_GAP + cell.chain_length([discharge_of(cell, node) for node in inner])
+    discharged = inner_discharge(cell, inner)
+    if discharged:
+        x -= OUTPUT_GAP + cell.chain_length(discharged)
     if x < MARGIN - 1e-6:
         raise LayoutError(f"{cell.name}: the nMOS row is {2 * (MARGIN - x):.3f} um wider than the cell")
 
     left.inner = inner
-    if inner:
+    if discharged:
         side, inside = inner[0], inner[-1]
         left.pair = cell.chain([discharge_of(cell, side), discharge_of(cell, inside)], x, (side, "VSS", inside))
         x = left.pair.activ.x1 + OUTPUT_GAP
@@ -143,7 +157,7 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
     right.inner = inner[::-1]
     right.chain = cell.chain(names, right.outer.activ.x1 + OUTPUT_GAP, strips)
     right.columns = _columns(cell, names, right.chain)
-    if inner:
+    if inner_discharge(cell, inner):
         side, inside = right.inner[0], right.inner[-1]
         right.pair = cell.chain([discharge_of(cell, inside), discharge_of(cell, side)],
                                 right.chain.activ.x1 + OUTPUT_GAP, (inside, "VSS", side))
@@ -164,12 +178,11 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
                 continue
             cell.wire("DIS", (gate.cx, gate.cy), (gate.cx, T.level(T.TRACKS["DIS"])), width=LANDING)
             cell.track("DIS", gate.cx, along="y")
-    cell.wire("PC3", (m3.gate.cx, m3.gate.cy), (m3.gate.cx, T.level(T.TRACKS["PC3"])), width=LANDING)
-    cell.track("PC3", m3.gate.cx, along="y")
+    footer_to_track(cell, m3)
 
     # STRAPS OVER THE NMOS ROW
     for network in (left, right):
-        if network.inner:
+        if network.pair:
             side, inside = network.inner[0], network.inner[-1]
             strap_strips(cell, side, LEVEL_INNER_SIDE, network.chain.strip(side) + network.pair.strip(side))
             strap_strips(cell, inside, LEVEL_INNER_CENTRE, network.chain.strip(inside) + network.pair.strip(inside))
@@ -181,11 +194,11 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
     m1, m2 = place_latch(cell, centre, left.output, right.output, latch)
 
     # OUTPUTS
-    # Each output joins its chain's ends and its M6 on LEVEL_OUTPUT and rises at both ends of the
-    # chain, 0.08 um off each end strip away from its first gate, up to its pin row. The data gates
-    # at either end of a chain then see the same output beside them. From the inner rise the output
-    # jogs under its latch device into the drain.
-    rises = {}
+    # Each output rises at both ends of its chain, 0.08 um off each end strip away from its first
+    # gate, and the two rises join on its pin row. The data gates at either end of a chain then see
+    # the same output beside them, and nothing but DIS runs on the levels beside DIS. From the inner
+    # rise the output jogs under its latch device into the drain, and its F clamp rises into the jog.
+    rises, outers = {}, {}
     for network, side, device, outer_end, inner_end in (
             (left, "left", m1, left.chain.strips[0], left.chain.strips[-1]),
             (right, "right", m2, right.chain.strips[-1], right.chain.strips[0])):
@@ -202,13 +215,22 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
             cell.rect(net, x - RISE_WIDTH / 2, end.y0, x + RISE_WIDTH / 2, top)
         strip = network.outer.strip(net)[0]
         cell.rect(net, min(strip.cx, riser), strip.y0, max(strip.cx, riser), strip.y1)
-        # The output's strap also takes the gate of its F clamp
-        clamps = [gate.cx for gate, gate_net in zip(network.outer.gates, gate_nets(cell, network.outer)) if gate_net == net]
-        cell.strap(net, LEVEL_OUTPUT, outer_x, riser, *clamps, along="y")
-        jog_to_drain(cell, net, device, riser)
-        rises[net] = riser
-    cross_outputs(cell, left.output, right.output, rises, m1, m2)
+        drain = jog_to_drain(cell, net, device, riser)
+        for gate, gate_net in zip(network.outer.gates, gate_nets(cell, network.outer)):
+            if gate_net != net:
+                continue
+            if not min(riser, drain) < gate.cx < max(riser, drain):
+                raise LayoutError(f"{cell.name}: the F clamp gated by {net} at {gate.cx:.3f} um lies outside its jog")
+            cell.rect(net, gate.cx - RISE_WIDTH / 2, gate.cy, gate.cx + RISE_WIDTH / 2, JOG)
+        rises[net], outers[net] = riser, outer_x
+    cross_outputs(cell, left.output, right.output, rises, m1, m2, outers)
     return m1, m2
+
+
+def footer_to_track(cell, m3):
+    """M3's gate up to PC3 at the centre, under the island's tie."""
+    cell.wire("PC3", (m3.gate.cx, m3.gate.cy), (m3.gate.cx, T.level(T.TRACKS["PC3"])), width=LANDING)
+    cell.track("PC3", m3.gate.cx)
 
 
 def place_latch(cell, centre, left, right, latch=("XM1", "XM2")):
@@ -218,11 +240,11 @@ def place_latch(cell, centre, left, right, latch=("XM1", "XM2")):
     length = cell.length(pull, gate="top")
     m1 = cell.place(pull, centre - T.ISLAND_TIE_HALF - TIE_GAP - length, ("PC1", left, "PC1"), gate="top")
     m2 = cell.place(push, centre + T.ISLAND_TIE_HALF + TIE_GAP, ("PC1", right, "PC1"), gate="top")
-    cell.tie("PC1", centre, T.level(T.TRACKS["PC1"]))
+    cell.tie("PC1", centre, T.level(T.TRACKS["PC1"]) + TIE_RAISE)
     cell.island([pull, push])
     for strip in m1.strip("PC1") + m2.strip("PC1"):
         cell.track("PC1", strip.cx, along="y")
-    cell.track("PC1", centre, along="y")
+    cell.track("PC1", centre)
     return m1, m2
 
 
@@ -234,10 +256,11 @@ def latch_clearance(device, side):
 
 
 def jog_to_drain(cell, net, device, start):
-    """An output's jog from `start` under its latch device into the drain."""
+    """An output's jog from `start` under its latch device into the drain. Returns the drain's x."""
     drain = device.strip(net)[0]
     cell.wire(net, (start, JOG), (drain.cx, JOG))
     cell.rect(net, drain.cx - RISE_WIDTH / 2, JOG, drain.cx + RISE_WIDTH / 2, drain.y0 + 0.1)
+    return drain.cx
 
 
 def rise_to_drain(cell, net, device, side, start):
@@ -263,9 +286,10 @@ def _half(cell, net, row, x0, x1, vias):
         cell.via1(net, x, y)
 
 
-def cross_outputs(cell, first, second, rises, pull, push):
-    """Output pins either side of the centre on the pin row, each output's Metal2 from its rise to
-    its pin there, and the crossing to the gate bar of the other latch device.
+def cross_outputs(cell, first, second, rises, pull, push, outers=None):
+    """Output pins either side of the centre on the pin row, each output's Metal2 from its rise (and
+    its outer rise, where it has one) to its pin there, and the crossing to the gate bar of the
+    other latch device.
 
     The pins' Via1 sit on the pins, so that the pin row leaves only 0.235 um of PC1 in sight of the
     crossing. The first pin's Metal2 ends past its via and the second's runs up to the cross row,
@@ -282,8 +306,13 @@ def cross_outputs(cell, first, second, rises, pull, push):
         cell.rect(net, x - T.VIA1_LANDING, y - PIN_FOOT, x + T.VIA1_LANDING, y)
 
     # PIN ROW
-    _half(cell, first, row, rises[first] - VIA_END, x_first + VIA_END, (rises[first], x_first))
-    _half(cell, second, row, x_second - narrow, rises[second] + VIA_END, (x_second, rises[second]))
+    outers = outers or {}
+    start = min(rises[first], outers.get(first, rises[first]))
+    end = max(rises[second], outers.get(second, rises[second]))
+    _half(cell, first, row, start - VIA_END, x_first + VIA_END, (rises[first], x_first))
+    _half(cell, second, row, x_second - narrow, end + VIA_END, (x_second, rises[second]))
+    for net, x in outers.items():
+        cell.via1(net, x, y, along="y")
     cell.rect(second, x_second - narrow, y - VIA_END, x_second + narrow, yc + narrow, T.METAL2)
 
     # CROSSING

@@ -12,14 +12,14 @@ from pathlib import Path
 DRIVES = {"r": "return-to-zero", "s": "static"}
 REFERENCE = "x"
 THRESHOLD = 0.5  # share of VDD that tells a 1 from a 0
-WARM_UP = 1  # cycles from the operating point, left out of the forward bias
+WARM_UP = 1  # cycles from the operating point, left out of the forward bias and the T1 level
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-BENCH_LINE = re.compile(rf"^bench (\S+) inputs ([12]) vdd ({NUMBER}) cycles (\d+)$")
+BENCH_LINE = re.compile(rf"^bench (\S+) inputs ([12]) vdd ({NUMBER}) dis ({NUMBER}) cycles (\d+)$")
 CYCLE_LINE = re.compile(
     rf"^cycle (\S+) ([rsx]) (\d+) a=([01]) b=([01]) y=([01]) eclk=({NUMBER}) qdis=({NUMBER}) "
-    rf"evnw=({NUMBER}) vy=({NUMBER}) vyn=({NUMBER}) delay=({NUMBER}) fwd=({NUMBER})$")
+    rf"evnw=({NUMBER}) vy=({NUMBER}) vyn=({NUMBER}) delay=({NUMBER}) fwd=({NUMBER}) t1=({NUMBER})$")
 NGSPICE_ERROR = re.compile(r"^\s*Error\b|failed!|^\s*[Ff]atal")
 
 
@@ -46,6 +46,7 @@ class Cycle:
     vyn: float
     delay: float
     fwd: float  # V, the higher rail less PC1 at its largest in the cycle
+    t1: float  # V, the higher rail at the end of T1, after DIS
 
     @property
     def vector(self):
@@ -57,6 +58,7 @@ class Bench:
     cell: str
     inputs: int
     vdd: float
+    dis_swing: float  # V, the height DIS pulses to
     cycles: int
     runs: dict = field(default_factory=dict)  # (period, drive) -> cycles in order
 
@@ -124,6 +126,14 @@ def forward_bias(values):
     return max(0.0, *values)
 
 
+def t1_level(values):
+    """Highest rail left at the end of T1, in V, which DIS should have taken to 0."""
+    values = list(values)
+    if not values:
+        raise BenchError("T1 level of no cycles")
+    return max(values)
+
+
 def parse(text):
     bench = None
     for number, line in enumerate(text.splitlines(), 1):
@@ -133,7 +143,10 @@ def parse(text):
             match = BENCH_LINE.match(line.strip())
             if not match or bench:
                 raise BenchError(f"unparsed bench line {number}: {line.strip()}")
-            bench = Bench(match[1], int(match[2]), float(match[3]), int(match[4]))
+            bench = Bench(match[1], int(match[2]), float(match[3]), float(match[4]), int(match[5]))
+            if not 0 < bench.dis_swing <= bench.vdd:
+                raise BenchError(f"{bench.cell}: DIS pulses to {bench.dis_swing:g} V, outside 0 to vdd "
+                                 f"{bench.vdd:g} V")
         elif line.startswith("cycle"):
             match = CYCLE_LINE.match(line.strip())
             if not match or not bench:
@@ -218,6 +231,7 @@ def figures(bench, period):
     if reference_mean <= 0:
         raise BenchError(f"hv_xor2_x1 at {label(period)}: mean energy {reference_mean:g}")
 
+    steady = [cycle for drive in DRIVES for cycle in bench.runs[(period, drive)] if cycle.index >= WARM_UP]
     worst = {}
     for drive in DRIVES:
         found = transitions(bench, period, drive)
@@ -249,6 +263,8 @@ def figures(bench, period):
         f"high_v_{tag}": min(high for high, _ in levels),
         f"low_v_{tag}": max(low for _, low in levels),
         f"fwd_v_{tag}": worst["fwd"],
+        f"dis_v_{tag}": bench.dis_swing,
+        f"t1_v_{tag}": t1_level(cycle.t1 for cycle in steady),
         f"reference_ned_{tag}": reference_ned,
         f"reference_e_mean_fj_{tag}": reference_mean * 1e15,
     }

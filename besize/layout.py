@@ -325,6 +325,8 @@ class CellLayout:
         """Horizontal Metal2 on level `row` with a Via1 down to Metal1 at each x."""
         if self.kind == "cbspal" and row in T.TRACKS.values():
             raise LayoutError(f"{self.name}: Metal2 of {net} on level {row} would short a clock track")
+        if self.kind == "cbspal" and row in T.QUIET:
+            raise LayoutError(f"{self.name}: Metal2 of {net} on level {row} lies beside DIS")
         y = T.level(row)
         end = T.VIA1_SIZE / 2 + T.METAL2_ENDCAP
         self.rect(net, min(xs) - end, y - T.METAL2_WIDTH / 2, max(xs) + end, y + T.METAL2_WIDTH / 2, T.METAL2)
@@ -359,6 +361,8 @@ class CellLayout:
     # OUTPUT
     def check(self):
         self.check_sides()
+        if self.kind == "cbspal":
+            self.check_quiet()
         for layer, metal in ((T.METAL1, "Metal1"), (T.METAL2, "Metal2")):
             nets = sorted(self.net_shapes[layer])
             merged = {net: self.net_shapes[layer][net].merged() for net in nets}
@@ -372,6 +376,21 @@ class CellLayout:
         missing = sorted(set(self.schematic.ports) - set(self.pins))
         if missing:
             raise LayoutError(f"{self.name}: ports without a pin: {', '.join(missing)}")
+
+    def check_quiet(self):
+        """No Metal2 but the DIS track itself on the levels beside it."""
+        low = T.level(min(T.QUIET)) - T.METAL2_WIDTH / 2
+        high = T.level(max(T.QUIET)) + T.METAL2_WIDTH / 2
+        band = db.Region(box(0, low, self.width, high))
+        for net, shapes in sorted(self.net_shapes[T.METAL2].items()):
+            found = shapes.merged() & band
+            if net == "DIS":
+                found -= db.Region(box(0, T.level(T.TRACKS["DIS"]) - T.TRACK_WIDTH / 2,
+                                       self.width, T.level(T.TRACKS["DIS"]) + T.TRACK_WIDTH / 2))
+            if not found.is_empty():
+                extent = found.bbox()
+                raise LayoutError(f"{self.name}: Metal2 of {net} at {extent.bottom * DBU:.3f} to "
+                                  f"{extent.top * DBU:.3f} um lies on a level beside DIS")
 
     def check_sides(self):
         """No shape past a side; the rails, ThickGateOx and the VNW well run exactly to both."""

@@ -5,6 +5,8 @@ from . import constraints as K
 
 LIBRARY = "cbspal_hv"
 WHEN = "PC3&!DIS"
+FULL_INPUT = "cbspal_vdd"  # input_voltage of every input but DIS
+DIS_INPUT = "cbspal_dis"
 NAMES = {"tt": "cbspal_hv_tt_3p30V_25C", "ss": "cbspal_hv_ss_3p00V_125C"}
 
 
@@ -96,6 +98,9 @@ def header(corner):
         "  }",
         f"  default_operating_conditions : {name};",
     ]
+    for group, level in ((FULL_INPUT, corner.vdd), (DIS_INPUT, C.dis_level(corner))):
+        lines += [f"  input_voltage ({group}) {{", "    vil : 0;", f"    vih : {number(level)};", "    vimin : 0;",
+                  f"    vimax : {number(level)};", "  }"]
     for template, (group, first, second) in VARIABLES.items():
         indices = TEMPLATES[template]
         lines += [f"  {group} ({template}) {{", f"    variable_1 : {first};", f"    variable_2 : {second};",
@@ -140,7 +145,8 @@ def static_cell(cell, area, found, corner):
 
 def pin_lines(pin, rise, fall, transition, clock=False, timing=()):
     """An input pin with capacitances in F; rise and fall capacitances as measured."""
-    lines = [f"    pin ({pin}) {{", '      direction : "input";']
+    lines = [f"    pin ({pin}) {{", '      direction : "input";',
+             f"      input_voltage : {DIS_INPUT if pin == 'DIS' else FULL_INPUT};"]
     if clock:
         lines.append("      clock : true;")
     lines += [f"      max_transition : {number(transition)};",

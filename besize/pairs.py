@@ -53,6 +53,7 @@ class Report:
     floating: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
     outputs: dict = field(default_factory=dict)  # input rail -> {Y, Y_N: zF}, reported without a limit
+    dis: dict = None  # neighbour -> zF, the load of DIS, reported without a limit
     failures: list = field(default_factory=list)
 
     @property
@@ -83,6 +84,12 @@ class Report:
                 if rail in self.outputs:
                     lines.append(f"    {rail} to Y, Y_N: " + ", ".join(f"{femtofarads(self.outputs[rail][output]):.4f}"
                                                                     for output in OUTPUTS) + " fF")
+        if self.dis is None:
+            lines.append("  DIS load: no C line on DIS")
+        else:
+            lines.append("  DIS load (fF)")
+            lines += [f"    {net:<14}{femtofarads(value):9.4f}" for net, value in self.dis.items()]
+            lines.append(f"    {'total':<14}{femtofarads(sum(self.dis.values())):9.4f}")
         lines.append(f"  VNW, PC1 and PC3 differences summed over {len(self.pairs)} pairs: "
                      f"{femtofarads(self.summed):.6f} fF, limit {femtofarads(SUM_LIMIT):g} fF")
         for net in PER_PAIR:
@@ -133,6 +140,15 @@ def capacitances(subckt, aliases=None):
     return table
 
 
+def dis_load(subckt):
+    """Zeptofarads from DIS to each other net, largest first, with floating wells counted as VNW."""
+    table = capacitances(subckt, {node: "VNW" for node in floating_wells(subckt)})
+    load = {other: zeptofarads(value) for (net, other), value in table.items() if net == "DIS"}
+    if not load:
+        raise PairsError(f"{subckt.name}: no C line on DIS")
+    return dict(sorted(load.items(), key=lambda item: (-item[1], item[0])))
+
+
 def check_file(path, cell, schematic):
     ports = read(schematic, cell).ports
     return check(read(path, cell), path, ports)
@@ -162,6 +178,12 @@ def check(subckt, source, ports):
         for rail in (first, second):
             if rail in INPUTS:
                 report.outputs[rail] = {output: zeptofarads(table.get((rail, output), 0.0)) for output in OUTPUTS}
+
+    # DIS LOAD
+    if any("DIS" in (net, other) for net, other in table):
+        report.dis = dis_load(subckt)
+    else:
+        report.failures.append("no C line on DIS, so the extraction is not that of a CBSPAL cell")
 
     # LIMITS
     if report.summed > SUM_LIMIT:

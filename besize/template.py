@@ -28,7 +28,13 @@ ACTIV_SPACE = 0.21  # Act.b
 METAL1_SPACE = 0.18  # M1.b
 METAL2_WIDTH = 0.20  # M2.a
 TRACK_WIDTH = METAL2_WIDTH
-TRACKS = {"DIS": 5, "PC3": 6, "PC1": 8}  # Metal2 clock tracks, by level of the 0.42 um grid
+TRACKS = {"DIS": 5, "PC3": 7, "PC1": 8}  # Metal2 clock tracks, by level of the 0.42 um grid
+QUIET = (4, 6)  # no Metal2 at all beside DIS, which draws the same charge from any neighbour
+
+# POWER CLOCK
+# DIS pulses to this height, or to VDD where the corner's supply is lower. The lower swings are
+# made from the 3.3 V supply, so E_dis is VDD times the charge whatever the swing.
+DIS_SWING = 1.2  # V, the lowest swing of the DIS study that keeps every row
 
 PSD_BOTTOM = round(PMOS_BOTTOM - 0.40, 4)  # pSD.i1
 PSD_TOP = round(HEIGHT - 0.30, 4)  # pSD.d1 to the tap's NWell tie

@@ -114,7 +114,7 @@ Cases 3 and 4 were simulated on the extracted cbspal_bufd at 12.5 MHz and 10 fF 
      - The case holds. The DIS source shows 0.16 fJ of v times i over a period, but delivers 15.7 fC on its rising edge, 51.9 fJ at 3.3 V, against a mean cycle energy of 26.8 fJ. About 1.65 fF of the 4.8 fF it drives is coupling to the PC3 track next to it.
      - Holds, fixed in the benches
      - The energy figure counts DIS as VDD times the charge it delivers on its rising edge, with no credit for returned charge, and the 0.5 limit stays. The sizing of M6 and the spacing of the DIS track are to be judged against that figure.
-     - The energy benches count E_dis so, and tests/test_energy.py checks V times Q on an ideal 10 fF charged by a step (108.9 fJ as C V^2, and in ngspice). The energy-ratio rows fail with it (``cbspal:spec:*_e_ratio_*``), and the DIS study is ``project:study:dis_energy``.
+     - The energy benches count E_dis so, at VDD whatever the DIS swing, and tests/test_energy.py checks V times Q on an ideal 10 fF charged by a step (108.9 fJ as C V^2, and in ngspice) and VDD, not the swing, on a 1.2 V pulse. The DIS study (benches/study/dis_swing.py) chose a 1.2 V swing and 0.30 um M6. The energy-ratio rows still fail where listed (``cbspal:spec:*_e_ratio_*``).
 
 Second reading and clock rows
 -----------------------------
@@ -179,7 +179,7 @@ R11 to R15 come from the reading of the plan as changed for S1 to S4, and R16 to
      - DIS at VDD adds 0.74 to 0.77 to the energy ratio, and more than half of its charge is the DIS track with its coupling to PC3.
      - Serious
      - A study beside the energy benches judges the DIS swing, the M6 width and the order of the clock tracks. Its figures are reported beside the specification rows, never used in them.
-     - Not built. Held by ``project:study:dis_energy``.
+     - Built. benches/study/dis_swing.py (in ``make study``) ran every cell at five swings, tt and ss, three frequencies, with M6 as drawn, at 0.30 um and without the inner-node M6 (doc/dis_study.md). The library takes a 1.2 V swing and 0.30 um M6, and keeps the inner-node M6. PC3 moved to level 7. E_dis fell from 48.6 to 161.2 fJ to 10.4 to 29.0 fJ a cycle.
    * - Study decks
      - The first study decks included a netlist path that no command writes and took V times Q at 3.3 V at both corners, so they failed from a clean clone and were wrong at ss.
      - Minor
@@ -189,7 +189,7 @@ R11 to R15 come from the reading of the plan as changed for S1 to S4, and R16 to
 Third review
 ------------
 
-R20 to R24 come from the review of the second landing, which ran the project from a clean clone and measured what no bench covered. R25 to R29 come from the reading of the plan as changed for them. The latch well, the cell sides, the taps, symcheck's rule 4 and the matched pairs in the cells are built. The DIS track and the routed pairs are the next steps of the plan.
+R20 to R24 come from the review of the second landing, which ran the project from a clean clone and measured what no bench covered. R25 to R29 come from the reading of the plan as changed for them. The latch well, the cell sides, the taps, symcheck's rule 4, the matched pairs in the cells and the quiet levels beside DIS are built. The routed pairs are the next step of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -249,4 +249,4 @@ R20 to R24 come from the review of the second landing, which ran the project fro
      - PC3 is held at VDD through T1, so its coupling to DIS draws the same charge as any quiet neighbour.
      - Serious
      - Both Metal2 levels next to DIS stay empty, in the cells and on the block's rails.
-     - Not built. DIS is on level 5 with PC3 on level 6 and the output straps of the two-input cells on level 4. ``project:review:dis_levels``.
+     - Built in the cells. DIS is on level 5, PC3 on level 7 and the output straps on the pin rows, and ``CellLayout.check_quiet`` refuses any Metal2 on levels 4 and 6 (tests/test_layout.py). The DIS load fell from 3.52, 8.73 and 7.58 fF to 2.01, 4.31 and 3.99 fF (``besize pairs``). The block draws its rails at the cells' track heights. The extracted DIS net of the block is ``project:review:clock_rows``.

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from besize import cell, cli
+from besize import template
 from besize.cell import CellError, Corner, UsageError
 from besize.layout import load_recipe
 
@@ -104,6 +105,22 @@ def test_deck_that_prints_no_cycle_fails(cases, tmp_path):
         cell.simulate(text, tmp_path, "silent.sp", PDK_ROOT)
 
 
+# REPORT
+
+def test_report_prints_the_dis_height_beside_e_dis():
+    report = {
+        "cell": "cbspal_bufd", "corner": "tt", "frequency_hz": 12.5e6, "load_f": 10e-15, "dis_v": 1.2,
+        "area_um2": 10.28, "drc": {},
+        "transitions": [{"drive": "static", "previous": [0], "current": [1], "e_fj": 30.0, "e_clock_fj": 12.0,
+                         "e_dis_fj": 14.52, "e_vnw_fj": 3.48, "delay_ns": 0.3}],
+        "figures": {"ned": 0.1, "nsd": 0.05, "e_mean_fj": 30.0, "e_dis_fj": 14.52, "delay_ns": 0.3,
+                    "ned_ratio": 0.4, "e_ratio": 0.5},
+    }
+    lines = []
+    cell.print_report(report, lines.append)
+    assert "E_dis 14.52 fJ at DIS 1.2 V" in "\n".join(lines)
+
+
 # WHOLE RUN
 
 def test_cell_run_writes_its_report(capsys):
@@ -113,6 +130,8 @@ def test_cell_run_writes_its_report(capsys):
     report = json.loads(Path("build/cell/cbspal_bufd/report.json").read_text())
     assert report["corner"] == "tt" and report["frequency_hz"] == pytest.approx(125e6)
     assert report["load_f"] == pytest.approx(10e-15)
+    assert report["dis_v"] == pytest.approx(min(template.DIS_SWING, 3.3))
+    assert report["figures"]["dis_v"] == report["dis_v"]
     assert report["area_um2"] == pytest.approx(load_recipe(Path("cells/cbspal_bufd")).SITES * 0.48 * 7.14)
     assert report["drc"] == {}
     assert len(report["transitions"]) == 8

@@ -6,6 +6,7 @@ from besize import constraints as K
 from besize.cell import CellError, Corner
 
 TT = Corner("tt", "tt", 3.3, 25)
+SS = Corner("ss", "ss", 3.0, 125)
 
 
 # FUNCTIONS AND JOBS
@@ -53,6 +54,84 @@ def test_leakage_lines_missing_or_garbled_fail(tmp_path):
         C.read_leakage("leakage A 1e-1x2\nleakage !A 2e-12\n", ["A", "!A"], tmp_path)
 
 
+# DIS SWING
+
+def peak(points):
+    return max(level for _, level in points)
+
+
+@pytest.mark.parametrize("swing, corner, level", [
+    (1.2, TT, 1.2),
+    (3.3, SS, 3.0),
+    (3.29, TT, 3.29),
+    (3.31, TT, 3.3),
+])
+def test_dis_pulses_to_the_swing_or_the_supply(monkeypatch, swing, corner, level):
+    monkeypatch.setattr(C.T, "DIS_SWING", swing)
+    assert C.dis_level(corner) == level
+    for point in C.cbspal_points("cbspal_bufd", corner, "Y", {"A": 1, "A_N": 0}, 0.0):
+        assert peak(point.sources["DIS"]) == level
+        assert point.sources["DIS"][-1][1] == 0
+        assert peak(point.sources["PC1"]) == peak(point.sources["PC3"]) == corner.vdd
+        assert peak(point.sources["A"]) == corner.vdd
+    (pins,) = C.pin_points("cbspal_and2d", corner)
+    assert peak(pins.sources["DIS"]) == level and pins.sources["DIS"][0][1] == level
+    assert peak(pins.sources["PC3"]) == peak(pins.sources["B_N"]) == corner.vdd
+    assert peak(K.cycle(corner, 8e-9)["DIS"]) == level
+
+
+@pytest.mark.parametrize("swing", [0, -1.2, "1.2", None, float("nan")])
+def test_garbled_swing_fails(monkeypatch, swing):
+    monkeypatch.setattr(C.T, "DIS_SWING", swing)
+    with pytest.raises(CellError, match="DIS_SWING"):
+        C.dis_level(TT)
+
+
+def test_leakage_holds_dis_low_whatever_the_swing(monkeypatch):
+    monkeypatch.setattr(C.T, "DIS_SWING", 1.2)
+    monkeypatch.setattr(C, "ports", lambda cell: ["Y", "Y_N", "A", "A_N", "PC1", "PC3", "DIS", "VNW", "VSS"])
+    text = C.leakage_deck("cbspal_bufd", TT, C.Path("x.spice"), C.leakage_states("cbspal_bufd"), "/opt/pdk")
+    assert "alter vdis dc = 0" in text and "alter vdis dc = 1.2" not in text
+    assert "alter vpc3 dc = 3.3" in text
+
+
+def pulses(marks, amounts, time):
+    """Currents of the pin sources, each a triangle over one edge that moves the given charge at its mark."""
+    width = C.EDGE_NS * 1e-9
+    data = {"time": time}
+    for mark, moment in marks.items():
+        pin = mark.split("/")[0]
+        current = data.setdefault(f"i(v{pin.lower()})", np.zeros_like(time))
+        current -= np.interp(time, [moment, moment + width / 2, moment + width], [0, 2 * amounts[pin] / width, 0])
+    return data
+
+
+def test_pin_capacitance_is_charge_over_swing(monkeypatch):
+    # 6 fC into DIS over a 1.2 V swing is 5 fF, and 3.3 fC into PC3 over 3.3 V is 1 fF
+    monkeypatch.setattr(C.T, "DIS_SWING", 1.2)
+    (point,) = C.pin_points("cbspal_bufd", TT)
+    time = np.arange(0, point.stop + 1e-12, 1e-12)
+    data = pulses(point.marks, {"DIS": 6e-15, "PC3": 3.3e-15, "A": 6.6e-15}, time)
+    data["i(va_n)"] = data["i(va)"] / 2
+    found = C.measure_pins(C.Job("cbspal_bufd", "tt", "pins"), TT, point, data)
+    assert found["DIS/first"] == pytest.approx(5e-15, rel=1e-3, abs=0)
+    assert found["DIS/second"] == pytest.approx(5e-15, rel=1e-3, abs=0)
+    assert found["PC3/first"] == pytest.approx(1e-15, rel=1e-3, abs=0)
+    assert found["A/rise"] == pytest.approx(2e-15, rel=1e-3, abs=0)
+    assert found["A_N/fall"] == pytest.approx(1e-15, rel=1e-3, abs=0)
+
+
+def test_pin_capacitance_without_a_dis_current_fails(monkeypatch):
+    monkeypatch.setattr(C.T, "DIS_SWING", 1.2)
+    (point,) = C.pin_points("cbspal_bufd", TT)
+    time = np.arange(0, point.stop + 1e-12, 1e-12)
+    data = pulses(point.marks, {"DIS": 6e-15, "PC3": 3.3e-15, "A": 6.6e-15}, time)
+    data["i(va_n)"] = data["i(va)"]
+    del data["i(vdis)"]
+    with pytest.raises(KeyError):
+        C.measure_pins(C.Job("cbspal_bufd", "tt", "pins"), TT, point, data)
+
+
 # MEASURES ON STRAIGHT-LINE WAVEFORMS
 
 def test_cbspal_measure_on_straight_lines():
@@ -75,6 +154,24 @@ def test_cbspal_measure_on_straight_lines():
 
 
 # CONSTRAINTS
+
+@pytest.mark.parametrize("swing, corner", [(1.2, TT), (3.3, SS)], ids=["swing below vdd", "vdd below swing"])
+def test_dis_energy_is_vdd_times_charge(monkeypatch, swing, corner):
+    # 10 fC drawn in a triangle while DIS rises, nothing from the clocks or VNW
+    monkeypatch.setattr(C.T, "DIS_SWING", swing)
+    period = 8e-9
+    time = np.linspace(0, period, 8001)
+    rise = period / 16
+    current = -np.interp(time, [0, rise / 2, rise], [0, 2 * 10e-15 / rise, 0])
+    zero = np.zeros_like(time)
+    data = {"time": time, "i(vdis)": current, "i(vvnw)": zero,
+            "v(pc1)": zero, "i(vpc1)": zero, "v(pc3)": zero + corner.vdd, "i(vpc3)": zero}
+    case = K.Case("cbspal_bufd", corner.name, "A", "rise", "setup", 1.2, 0.06)
+    point = C.Point("p", K.cycle(corner, period), {}, period, period / 2000, {"period": period})
+    energy = K.cycle_energy(case, corner, point, data)
+    assert energy == pytest.approx(corner.vdd * 10e-15, rel=1e-6, abs=0)
+    assert energy != pytest.approx(swing * 10e-15, rel=1e-3, abs=0)
+
 
 def test_side_vector_sensitises_the_pin():
     assert K.side_vector("cbspal_and2d", "A")["B"] == 1

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from besize import template as T
-from besize.dualrail import Network, _pin_columns, discharge_of, footer, inner_nodes, network_chain
+from besize.dualrail import Network, _pin_columns, discharge_of, footer, inner_discharge, inner_nodes, network_chain
 from besize.layout import CellLayout, LayoutError, load_recipe
 from besize.netlist import read
 
@@ -76,6 +76,22 @@ def test_discharge_of(cell):
     assert discharge_of(layout, "N1") == "XM6N1"
     with pytest.raises(LayoutError, match="no M6 on N2"):
         discharge_of(layout, "N2")
+
+
+def test_inner_discharge_on_every_node_or_none(cell):
+    layout = cell()
+    assert inner_discharge(layout, ["N1"]) == ["XM6N1"]
+    assert inner_discharge(layout, []) == []
+    with pytest.raises(LayoutError, match="no M6 on N2, though other inner nodes have one"):
+        inner_discharge(layout, ["N1", "N2"])
+    with pytest.raises(LayoutError, match="no M6 on N2, though"):
+        inner_discharge(layout, ["N2", "N1"])
+
+
+def test_inner_discharge_of_a_network_without_any(cell):
+    layout = cell()
+    del layout.schematic.devices["XM6N1"]
+    assert inner_discharge(layout, ["N1", "N2"]) == []
 
 
 def test_footer(cell):

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from besize import energy
+from besize import template
 from besize.energy import BenchError
 
 SEQUENCE_TWO = [(1, 1), (0, 0), (0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (1, 1), (0, 1),
@@ -16,32 +17,34 @@ BENCHES = Path(__file__).parent.parent / "benches"
 
 
 def cbspal_line(period, drive, index, vector, vdd, eclk, qdis, evnw=0.0, delay=0.3e-9, function=None,
-                rails=None, fwd=0.2):
+                rails=None, fwd=0.2, t1=0.05):
     a, b = vector
     y = function(a, b) if function else a
     high, low = rails or (vdd, 0.0)
     vy, vyn = (high, low) if y else (low, high)
     return (f"cycle {period} {drive} {index} a={a} b={b} y={y} eclk={eclk:.6E} qdis={qdis:.6E} "
-            f"evnw={evnw:.6E} vy={vy} vyn={vyn} delay={delay:.6E} fwd={fwd:.6E}")
+            f"evnw={evnw:.6E} vy={vy} vyn={vyn} delay={delay:.6E} fwd={fwd:.6E} t1={t1:.6E}")
 
 
 def reference_line(period, index, vector, vdd, evnw):
     a, b = vector
     y = a ^ b
     return (f"cycle {period} x {index} a={a} b={b} y={y} eclk=0 qdis=0 evnw={evnw:.6E} vy={y * vdd} vyn=0 "
-            f"delay=0 fwd=0")
+            f"delay=0 fwd=0 t1=0")
 
 
 def write_log(clock_r, clock_s, inputs=1, vdd=2.0, qdis=5 * FEMTO, reference=None, delays=None,
-              periods=("80n",), function=None, extra=(), rails=None, fwd=0.2, fwds=None):
+              periods=("80n",), function=None, extra=(), rails=None, fwd=0.2, fwds=None, dis=None, t1s=None):
     """clock_r and clock_s map (previous, current) to E_clock in fJ; reference maps to the
-    reference's energy in fJ (default 50 fJ, 100 fJ for 11 after 00). fwds maps (drive, cycle)
-    to a forward bias in V other than fwd."""
+    reference's energy in fJ (default 50 fJ, 100 fJ for 11 after 00). fwds and t1s map (drive, cycle)
+    to a forward bias or a T1 level in V other than fwd and 0.05 V. DIS pulses to vdd unless dis is given."""
     sequence = SEQUENCE_ONE if inputs == 1 else SEQUENCE_TWO
     reference = reference or {((0, 0), (1, 1)): 100.0}
     delays = delays or {}
     fwds = fwds or {}
-    lines = ["Circuit: test", f"bench cbspal_test inputs {inputs} vdd {vdd} cycles 17"]
+    t1s = t1s or {}
+    dis = vdd if dis is None else dis
+    lines = ["Circuit: test", f"bench cbspal_test inputs {inputs} vdd {vdd} dis {dis} cycles 17"]
     for period in periods:
         for index, vector in enumerate(sequence):
             pair = (sequence[index - 1], vector) if index else None
@@ -50,7 +53,7 @@ def write_log(clock_r, clock_s, inputs=1, vdd=2.0, qdis=5 * FEMTO, reference=Non
                 delay = delays.get((drive, pair), 0.3e-9)
                 lines.append(cbspal_line(period, drive, index, vector, vdd, eclk, qdis, delay=delay,
                                          function=function, rails=(rails or {}).get(drive),
-                                         fwd=fwds.get((drive, index), fwd)))
+                                         fwd=fwds.get((drive, index), fwd), t1=t1s.get((drive, index), 0.05)))
             if index:
                 evnw = reference.get((SEQUENCE_TWO[index - 1], SEQUENCE_TWO[index]), 50.0) * FEMTO
             else:
@@ -210,7 +213,7 @@ def test_forward_bias_leaves_out_the_warm_up(cycle, figure):
 
 def test_forward_bias_of_each_frequency_stays_apart():
     text = write_log(BUFD_R, BUFD_R, periods=("800n", "8n"))
-    text = re.sub(r"^(cycle 8n s 6 .* fwd=)\S+$", r"\g<1>0.35", text, flags=re.M)
+    text = re.sub(r"^(cycle 8n s 6 .* fwd=)\S+", r"\g<1>0.35", text, flags=re.M)
     result = energy.all_figures(energy.parse(text))
     assert result["fwd_v_125m"] == pytest.approx(0.35)
     assert result["fwd_v_1m25"] == pytest.approx(0.2)
@@ -228,8 +231,104 @@ def test_benches_measure_the_higher_rail_over_pc1(deck):
         assert f"bhigh_{drive} high_{drive} 0 v = max(v(y_{drive}), v(yn_{drive}))" in text
         assert f"let fwd_{drive} = v(high_{drive}) - v(pc1)" in text
     assert "meas tran fwd max fwd_{$drive} from=$&t0 to=$&t1" in text
-    assert len(re.findall(r'^\s*echo "cycle .* delay=\$&delay fwd=\$&fwd"$', text, re.M)) == 1
-    assert len(re.findall(r'^\s*echo "cycle .* delay=0 fwd=0"$', text, re.M)) == 1
+    assert len(re.findall(r'^\s*echo "cycle .* delay=\$&delay fwd=\$&fwd t1=\$&vt1"$', text, re.M)) == 1
+    assert len(re.findall(r'^\s*echo "cycle .* delay=0 fwd=0 t1=0"$', text, re.M)) == 1
+
+
+# DIS SWING
+
+def test_e_dis_at_a_low_swing_is_vdd_times_the_charge():
+    # 4.4 fC at a 1.2 V swing from the 3.3 V supply: 3.3 x 4.4 = 14.52 fJ, where 1.2 x 4.4 would be 5.28 fJ
+    text = write_log(FLAT, FLAT, vdd=3.3, dis=1.2, qdis=4.4 * FEMTO)
+    bench = energy.parse(text)
+    result = energy.all_figures(bench)
+    assert result["dis_v_12m5"] == pytest.approx(1.2)
+    assert result["e_dis_fj_12m5"] == pytest.approx(14.52)
+    assert result["e_dis_fj_12m5"] != pytest.approx(5.28)
+    assert result["e_mean_fj_12m5"] == pytest.approx(20.0 + 14.52)
+    for drive in energy.DRIVES:
+        assert {round(row.dis / FEMTO, 6) for row in energy.transitions(bench, 80e-9, drive)} == {14.52}
+
+
+def test_dis_at_vdd_is_reported_as_vdd():
+    result = energy.all_figures(energy.parse(write_log(BUFD_R, BUFD_R, vdd=3.0)))
+    assert result["dis_v_12m5"] == pytest.approx(3.0)
+    assert result["e_dis_fj_12m5"] == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("dis", [3.001, 0.0, -1.2], ids=["just above vdd", "zero", "negative"])
+def test_dis_outside_zero_to_vdd_fails(dis):
+    with pytest.raises(BenchError, match="DIS pulses to"):
+        energy.parse(write_log(BUFD_R, BUFD_R, vdd=3.0, dis=dis))
+
+
+@pytest.mark.parametrize("deck", ["energy_bufd.sp", "energy_and2d.sp", "energy_xor2d.sp"])
+def test_benches_pulse_dis_to_the_library_swing(deck):
+    text = (BENCHES / deck).read_text()
+    swings = re.findall(r"^\.param dis_swing=(\S+)$", text, re.M)
+    assert len(swings) == 1 and float(swings[0]) == template.DIS_SWING
+    assert ".csparam dis_swing={dis_swing}" in text.splitlines()
+    sources = re.findall(r"^vdis dis 0 pulse\((.*)\)$", text, re.M)
+    assert sources == ["0 {min(dis_swing, vdd)} 0 {per/16} {per/16} {per/8} {per}"]
+    assert "let dis_v = min(dis_swing, vdd)" in text
+    assert len(re.findall(r'^echo "bench \S+ inputs [12] vdd \$&vdd dis \$&dis_v cycles \$&cycles"$', text, re.M)) == 1
+
+
+# T1 LEVEL
+
+@pytest.mark.parametrize("t1s", [{("r", 5): 0.12, ("s", 9): 0.08}, {("r", 5): 0.08, ("s", 9): 0.12},
+                                 {("s", 1): 0.12, ("s", 16): 0.08}, {("r", 1): 0.08, ("r", 16): 0.12}],
+                         ids=["largest in r", "largest in s", "first steady cycle larger", "last cycle larger"])
+def test_t1_level_is_the_largest_in_both_orders(t1s):
+    result = energy.all_figures(energy.parse(write_log(BUFD_R, BUFD_R, t1s=t1s)))
+    assert result["t1_v_12m5"] == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("drive, cycle, figure", [("r", 0, 0.05), ("s", 0, 0.05), ("s", 1, 0.9)],
+                         ids=["warm-up of r", "warm-up of s", "first steady cycle"])
+def test_t1_level_leaves_out_the_warm_up(drive, cycle, figure):
+    result = energy.all_figures(energy.parse(write_log(BUFD_R, BUFD_R, t1s={(drive, cycle): 0.9})))
+    assert result["t1_v_12m5"] == pytest.approx(figure)
+
+
+def test_t1_level_of_each_frequency_stays_apart():
+    text = write_log(BUFD_R, BUFD_R, periods=("800n", "8n"))
+    text = re.sub(r"^(cycle 8n r 4 .* t1=)\S+$", r"\g<1>0.21", text, flags=re.M)
+    result = energy.all_figures(energy.parse(text))
+    assert result["t1_v_125m"] == pytest.approx(0.21)
+    assert result["t1_v_1m25"] == pytest.approx(0.05)
+
+
+def test_t1_level_of_no_cycles_fails():
+    with pytest.raises(BenchError):
+        energy.t1_level([])
+
+
+@pytest.mark.parametrize("deck", ["energy_bufd.sp", "energy_and2d.sp", "energy_xor2d.sp"])
+def test_benches_read_the_higher_rail_at_the_end_of_t1(deck):
+    text = (BENCHES / deck).read_text()
+    assert "    let tramp = t0 + period/4\n" in text
+    assert "      meas tran vt1 find v(high_{$drive}) at=$&tramp\n" in text
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace(" dis 2.0 cycles", " cycles"),
+    lambda text: text.replace(" dis 2.0 cycles", " dis 1.2V cycles"),
+    lambda text: text.replace(" dis 2.0 cycles", " dis high cycles"),
+    lambda text: text.replace(" dis 2.0 cycles", " dis  cycles"),
+    lambda text: text.replace(" dis 2.0 cycles", " dis nan cycles"),
+    lambda text: text.replace(" t1=5.000000E-02", "", 1),
+    lambda text: re.sub(r"^(cycle 80n r 6 .*) t1=\S+$", r"\1", text, flags=re.M),
+    lambda text: text.replace(" fwd=0 t1=0", " fwd=0", 1),
+    lambda text: text.replace("t1=5.000000E-02", "t1=0.05V", 1),
+    lambda text: text.replace("t1=5.000000E-02", "t1=", 1),
+], ids=["no dis", "dis with unit", "dis as a word", "empty dis", "dis nan", "no t1 in the warm-up",
+        "no t1 in a steady cycle", "no t1 on the reference", "t1 with unit", "empty t1"])
+def test_garbled_dis_or_t1_fails(garble):
+    text = write_log(BUFD_R, BUFD_R)
+    assert garble(text) != text
+    with pytest.raises(BenchError):
+        energy.all_figures(energy.parse(garble(text)))
 
 
 # FAILURES
@@ -273,7 +372,7 @@ def test_reference_with_wrong_output_fails():
 
 @pytest.mark.parametrize("garble", [
     lambda text: "",
-    lambda text: text.replace("bench cbspal_test inputs 1 vdd 2.0 cycles 17", ""),
+    lambda text: text.replace("bench cbspal_test inputs 1 vdd 2.0 dis 2.0 cycles 17", ""),
     lambda text: text.replace("eclk=", "eclk =", 1),
     lambda text: text.replace("qdis=5.000000E-15", "qdis=five", 1),
     lambda text: text.replace("delay=3.000000E-10", "delay=", 1),
@@ -281,9 +380,9 @@ def test_reference_with_wrong_output_fails():
     lambda text: text + " meas tran delay trig v(pc1) val=1.65 rise=1 failed!\n",
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cycle 80n s 7 ")),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cycle 80n x ")),
-    lambda text: text + "bench cbspal_test inputs 1 vdd 2.0 cycles 17\n",
+    lambda text: text + "bench cbspal_test inputs 1 vdd 2.0 dis 2.0 cycles 17\n",
     lambda text: text.replace(" fwd=2.000000E-01", "", 1),
-    lambda text: re.sub(r"^(cycle 80n s 9 .*) fwd=\S+$", r"\1", text, flags=re.M),
+    lambda text: re.sub(r"^(cycle 80n s 9 .*) fwd=\S+", r"\1", text, flags=re.M),
     lambda text: text.replace(" delay=0 fwd=0", " delay=0", 1),
     lambda text: text.replace("fwd=2.000000E-01", "fwd=nan", 1),
     lambda text: text.replace("fwd=2.000000E-01", "fwd=0.2V", 1),
@@ -339,7 +438,7 @@ def test_post_step_without_signoff_dir_fails(monkeypatch):
 # HAND CALCULATIONS IN NGSPICE
 
 def run_deck(deck, tmp_path):
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=environment,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -378,3 +477,11 @@ def test_rails_below_pc1_by_hand_give_zero(cases, tmp_path):
     figures = run_deck(cases / "energy" / "fwd_bias.sp", tmp_path)
     assert figures["fwd_low_v"] == pytest.approx(-0.1, abs=1e-3)
     assert energy.forward_bias([figures["fwd_low_v"]]) == 0.0
+
+
+def test_t1_level_of_ideal_rails_by_hand(cases, tmp_path):
+    # the higher rail halfway down its DIS ramp, on Y in one case and on Y_N in the other
+    figures = run_deck(cases / "energy" / "t1_level.sp", tmp_path)
+    assert figures["t1_y_v"] == pytest.approx(0.15, abs=1e-3)
+    assert figures["t1_yn_v"] == pytest.approx(0.2, abs=1e-3)
+    assert energy.t1_level([figures["t1_y_v"], figures["t1_yn_v"]]) == pytest.approx(0.2, abs=1e-3)

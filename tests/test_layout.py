@@ -209,13 +209,55 @@ def test_separate_straps_pass(bare):
     layout.check()
 
 
-BESIDE_TRACKS = sorted({level + step for level in T.TRACKS.values() for step in (-1, 1)} - set(T.TRACKS.values()))
+BESIDE_TRACKS = sorted({level + step for level in T.TRACKS.values() for step in (-1, 1)}
+                       - set(T.TRACKS.values()) - set(T.QUIET))
 
 
 @pytest.mark.parametrize("row", BESIDE_TRACKS)
 def test_strap_across_the_cell_beside_a_clock_track_passes(bare, row):
     layout = bare()
     layout.strap("A", row, 0.3, layout.width - 0.3)
+    layout.check()
+
+
+# LEVELS BESIDE DIS
+
+def test_quiet_levels_are_those_beside_dis():
+    assert sorted(T.QUIET) == [T.TRACKS["DIS"] - 1, T.TRACKS["DIS"] + 1]
+    assert not set(T.QUIET) & set(T.TRACKS.values())
+
+
+@pytest.mark.parametrize("row", T.QUIET)
+def test_strap_beside_dis_is_refused(bare, row):
+    with pytest.raises(LayoutError, match="beside DIS"):
+        bare().strap("A", row, 0.6, 1.8)
+    bare(kind="static").strap("A", row, 0.6, 1.8)
+
+
+QUIET_LOW = T.level(min(T.QUIET)) - T.METAL2_WIDTH / 2
+QUIET_HIGH = T.level(max(T.QUIET)) + T.METAL2_WIDTH / 2
+
+
+@pytest.mark.parametrize("net", ["A", "PC3", "DIS"])
+@pytest.mark.parametrize("y0, y1", [(QUIET_LOW - 0.3, QUIET_LOW + 0.005), (QUIET_HIGH - 0.005, QUIET_HIGH + 0.3)])
+def test_metal2_just_into_the_levels_beside_dis_fails(bare, net, y0, y1):
+    layout = bare()
+    layout.rect(net, 1.0, y0, 1.3, y1, T.METAL2)
+    with pytest.raises(LayoutError, match=f"Metal2 of {net} .* beside DIS"):
+        layout.check_quiet()
+
+
+@pytest.mark.parametrize("y0, y1", [(QUIET_LOW - 0.3, QUIET_LOW), (QUIET_HIGH, QUIET_HIGH + 0.3)])
+def test_metal2_up_to_the_levels_beside_dis_passes(bare, y0, y1):
+    layout = bare()
+    layout.rect("A", 1.0, y0, 1.3, y1, T.METAL2)
+    layout.check_quiet()
+
+
+def test_dis_track_itself_passes_and_static_cells_are_not_judged(bare):
+    bare().check_quiet()
+    layout = bare(kind="static")
+    layout.rect("A", 1.0, QUIET_LOW, 1.3, QUIET_HIGH, T.METAL2)
     layout.check()
 
 

@@ -8,7 +8,7 @@ import pytest
 from besize import cell
 from besize.cli import main
 from besize.netlist import read
-from besize.pairs import capacitances, check_file, floating_wells
+from besize.pairs import PairsError, capacitances, check_file, dis_load, femtofarads, floating_wells
 
 REPO = Path(__file__).parents[1]
 FIXTURES = Path(__file__).parent / "fixtures" / "pairs"
@@ -103,6 +103,44 @@ def test_dis_just_past_its_limit_fails(cases, capsys):
     assert run(cases, "dis_past") == 1
     out = capsys.readouterr().out.splitlines()
     assert out[-2:] == ["  fail: pair B, B_N differs by -0.100100 fF to DIS, above 0.1 fF", "FAIL"]
+
+
+# DIS LOAD
+
+def test_dis_load_sums_each_neighbour_largest_first(cases):
+    load = dis_load(read(cases / "dis" / "load.spice", "cbspal_bufd"))
+    assert list(load) == ["PC3", "f", "VSS", "Y_N", "Y", "VNW"]
+    assert [femtofarads(value) for value in load.values()] == pytest.approx([0.75, 0.33, 0.3, 0.13, 0.12, 0.03])
+
+
+def test_dis_load_in_the_pairs_report(cases, capsys):
+    assert main(["pairs", "cbspal_bufd", "--netlist", str(cases / "dis" / "load.spice")]) == 0
+    out = capsys.readouterr().out.splitlines()
+    start = out.index("  DIS load (fF)")
+    assert out[start + 1:start + 8] == [
+        "    PC3              0.7500",
+        "    f                0.3300",
+        "    VSS              0.3000",
+        "    Y_N              0.1300",
+        "    Y                0.1200",
+        "    VNW              0.0300",
+        "    total            1.6600",
+    ]
+    assert out[-1] == "PASS"
+
+
+def test_dis_load_without_dis_fails_and_the_report_says_so(cases, capsys):
+    with pytest.raises(PairsError, match="no C line on DIS"):
+        dis_load(read(cases / "dis" / "no_dis.spice", "cbspal_bufd"))
+    assert main(["pairs", "cbspal_bufd", "--netlist", str(cases / "dis" / "no_dis.spice")]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert "  DIS load: no C line on DIS" in out
+    assert out[-1] == "FAIL"
+
+
+def test_dis_load_of_a_garbled_line_fails(cases, capsys):
+    assert main(["pairs", "cbspal_bufd", "--netlist", str(cases / "dis" / "garbled_dis.spice")]) == 1
+    assert "Cw4 has no value: Cw4 DIS PC3 7.93,89e-16" in capsys.readouterr().err
 
 
 # FLOATING WELL

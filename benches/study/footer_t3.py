@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from besize import cell
+from besize import template
 
 VECTORS = [(0, 0), (0, 0), (0, 1), (1, 0), (1, 1)]  # the first cycle is the warm-up
 
@@ -16,7 +17,7 @@ DECK = """{cell} footer node in T3
 vpc0 pc0 0 pulse(0 {vdd} 0 {{ph}} {{ph}} {{ph}} {{per}})
 vpc1 pc1 0 pulse(0 {vdd} {{ph}} {{ph}} {{ph}} {{ph}} {{per}})
 vpc3 pc3 0 pulse({vdd} 0 {{ph}} {{ph}} {{ph}} {{ph}} {{per}})
-vdis dis 0 pulse(0 {vdd} 0 {{per/16}} {{per/16}} {{per/8}} {{per}})
+vdis dis 0 pulse(0 {dis} 0 {{per/16}} {{per/16}} {{per/8}} {{per}})
 vnw vnw 0 {vdd}
 {drive}
 vpc1_x pc1 pc1_x 0
@@ -53,8 +54,8 @@ def deck(cell_name, netlist, corner, per, pdk_root):
             f'echo "cycle {k} a={a} b={b} floor=$&floor inner=$&inner eclk=$&eclk"',
         ]
     return DECK.format(cell=cell_name, models="\n".join(cell.models(corner, pdk_root)), netlist=Path(netlist).resolve(),
-                       vdd=corner.vdd, per=per, drive="\n".join(drive), step=per / 4000, stop=cycles * per,
-                       measures="\n".join(measures))
+                       vdd=corner.vdd, dis=min(template.DIS_SWING, corner.vdd), per=per, drive="\n".join(drive),
+                       step=per / 4000, stop=cycles * per, measures="\n".join(measures))
 
 
 def main(argv=None):

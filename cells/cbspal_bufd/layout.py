@@ -46,8 +46,7 @@ def draw(cell):
     for device in (m6y, m6yn):
         cell.wire("DIS", (device.gate.cx, device.gate.cy), (device.gate.cx, T.level(T.TRACKS["DIS"])), width=LANDING)
         cell.track("DIS", device.gate.cx, along="y")
-    cell.wire("PC3", (m3.gate.cx, m3.gate.cy), (m3.gate.cx, T.level(T.TRACKS["PC3"])), width=LANDING)
-    cell.track("PC3", m3.gate.cx, along="y")
+    dualrail.footer_to_track(cell, m3)
 
     # INPUTS, two levels clear of the outputs' crossing, where A would couple more to Y than A_N to Y_N
     dualrail.cross_inputs(cell, "A_N", "A", [("A_N", n1.gate), ("A", n2.gate)], INPUT_ROWS)

@@ -16,10 +16,10 @@ XN4B N4 B F VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 * pre-resolve footer
 XM3 F PC3 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=2 m=1
 * discharge
-XM6Y Y DIS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-XM6YN Y_N DIS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-XM6N1 N1 DIS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-XM6N2 N2 DIS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-XM6N3 N3 DIS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-XM6N4 N4 DIS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XM6Y Y DIS VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XM6YN Y_N DIS VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XM6N1 N1 DIS VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XM6N2 N2 DIS VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XM6N3 N3 DIS VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XM6N4 N4 DIS VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ends cbspal_xor2d

@@ -58,7 +58,7 @@ MACRO cbspal_and2d
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.985 4.1 9.505 4.3 ;
+        RECT 2.505 4.1 9.505 4.3 ;
         RECT 10.175 4.52 10.945 4.72 ;
     END
   END Y
@@ -69,7 +69,7 @@ MACRO cbspal_and2d
       LAYER Metal2 ;
         RECT 8.255 4.52 9.74 4.72 ;
         RECT 9.74 4.055 9.94 4.72 ;
-        RECT 9.94 4.1 13.215 4.3 ;
+        RECT 9.94 4.1 16.695 4.3 ;
     END
   END Y_N
   PIN PC1
@@ -85,7 +85,7 @@ MACRO cbspal_and2d
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.42 19.2 2.62 ;
+        RECT 0 2.84 19.2 3.04 ;
     END
   END PC3
   PIN DIS
@@ -133,9 +133,9 @@ MACRO cbspal_and2d
       RECT 2.035 1.155 2.325 1.365 ;
       RECT 2.05 1.115 2.31 1.155 ;
       RECT 2.05 1.365 2.31 1.55 ;
-      RECT 2.545 0.69 2.755 1.825 ;
-      RECT 2.55 1.825 2.75 4.2 ;
-      RECT 2.755 0.69 2.86 1.55 ;
+      RECT 2.545 0.69 2.86 1.55 ;
+      RECT 2.545 4.055 2.755 4.345 ;
+      RECT 2.55 1.55 2.75 4.055 ;
       RECT 2.94 1.76 3.045 1.92 ;
       RECT 3 6.195 3.29 6.405 ;
       RECT 3.045 1.74 3.245 6.195 ;
@@ -162,20 +162,19 @@ MACRO cbspal_and2d
       RECT 5.535 1.74 5.735 5.775 ;
       RECT 5.535 5.985 5.735 6.4 ;
       RECT 5.735 1.76 5.84 1.92 ;
-      RECT 5.92 0.69 6.235 1.55 ;
+      RECT 5.92 0.69 6.235 1.39 ;
+      RECT 5.92 1.39 6.73 1.55 ;
       RECT 5.985 4.095 6.275 4.305 ;
-      RECT 6.025 1.55 6.235 1.825 ;
-      RECT 6.03 1.825 6.23 2.68 ;
+      RECT 6.03 1.55 6.23 2.48 ;
+      RECT 6.03 2.48 8.15 2.68 ;
       RECT 6.03 2.68 6.23 4.095 ;
-      RECT 6.23 2.48 8.15 2.68 ;
-      RECT 6.235 1.19 6.73 1.55 ;
       RECT 6.81 1.76 7.22 1.92 ;
       RECT 6.91 1.735 7.12 1.76 ;
       RECT 6.91 1.92 7.12 2.245 ;
       RECT 7.34 2.93 7.6 3.79 ;
       RECT 7.47 4 9.03 4.16 ;
       RECT 7.64 1.76 8.05 1.92 ;
-      RECT 7.74 1.535 7.95 1.76 ;
+      RECT 7.745 1.92 7.945 2.48 ;
       RECT 8.115 0.735 8.405 0.945 ;
       RECT 8.12 2.93 8.38 3.79 ;
       RECT 8.13 0.695 8.39 0.735 ;
@@ -203,8 +202,9 @@ MACRO cbspal_and2d
       RECT 9.28 5.38 10.655 5.54 ;
       RECT 9.28 5.8 10.655 5.96 ;
       RECT 9.28 5.96 9.44 6.155 ;
-      RECT 9.45 3.2 9.75 3.52 ;
-      RECT 9.495 1.735 9.705 2.665 ;
+      RECT 9.45 3.23 9.75 3.55 ;
+      RECT 9.455 2.835 9.745 3.045 ;
+      RECT 9.495 1.735 9.705 2.835 ;
       RECT 9.695 4.025 9.985 4.345 ;
       RECT 9.695 4.895 9.985 4.94 ;
       RECT 9.695 4.94 10.175 5.14 ;
@@ -232,16 +232,15 @@ MACRO cbspal_and2d
       RECT 10.85 2.48 12.97 2.68 ;
       RECT 10.85 2.68 11.05 2.93 ;
       RECT 11.15 1.76 11.56 1.92 ;
-      RECT 11.25 1.535 11.46 1.76 ;
+      RECT 11.255 1.92 11.455 2.48 ;
       RECT 11.6 2.93 11.86 3.79 ;
       RECT 11.98 1.76 12.39 1.92 ;
       RECT 12.08 1.735 12.29 1.76 ;
       RECT 12.08 1.92 12.29 2.245 ;
-      RECT 12.47 1.19 12.965 1.55 ;
+      RECT 12.47 1.39 13.28 1.55 ;
       RECT 12.925 4.095 13.215 4.305 ;
-      RECT 12.965 0.69 13.175 1.825 ;
-      RECT 12.97 1.825 13.17 4.095 ;
-      RECT 13.175 0.69 13.28 1.55 ;
+      RECT 12.965 0.69 13.28 1.39 ;
+      RECT 12.97 1.55 13.17 4.095 ;
       RECT 13.36 1.76 13.465 1.92 ;
       RECT 13.42 4.935 13.71 5.145 ;
       RECT 13.465 1.74 13.665 4.935 ;
@@ -268,9 +267,9 @@ MACRO cbspal_and2d
       RECT 15.91 5.355 16.2 5.565 ;
       RECT 15.955 1.74 16.155 5.355 ;
       RECT 16.155 1.76 16.26 1.92 ;
-      RECT 16.34 0.69 16.445 1.55 ;
-      RECT 16.445 0.69 16.655 1.825 ;
-      RECT 16.45 1.825 16.65 4.2 ;
+      RECT 16.34 0.69 16.655 1.55 ;
+      RECT 16.445 4.055 16.655 4.345 ;
+      RECT 16.45 1.55 16.65 4.055 ;
       RECT 16.875 1.155 17.165 1.365 ;
       RECT 16.89 1.115 17.15 1.155 ;
       RECT 16.89 1.365 17.15 1.55 ;
@@ -286,9 +285,7 @@ MACRO cbspal_and2d
     LAYER Metal2 ;
       RECT 0.375 0.74 3.705 0.94 ;
       RECT 2.035 1.16 5.365 1.36 ;
-      RECT 2.505 1.58 7.99 1.78 ;
       RECT 4.245 0.74 14.955 0.94 ;
-      RECT 11.21 1.58 16.695 1.78 ;
       RECT 13.835 1.16 17.165 1.36 ;
       RECT 15.495 0.74 18.825 0.94 ;
   END
@@ -349,7 +346,7 @@ MACRO cbspal_bufd
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.42 10.56 2.62 ;
+        RECT 0 2.84 10.56 3.04 ;
     END
   END PC3
   PIN DIS
@@ -390,12 +387,12 @@ MACRO cbspal_bufd
       RECT 2 5.775 2.29 5.985 ;
       RECT 2.045 1.74 2.245 5.775 ;
       RECT 2.245 1.76 2.35 1.92 ;
-      RECT 2.43 0.69 2.69 1.55 ;
+      RECT 2.43 0.69 2.69 1.39 ;
+      RECT 2.43 1.39 3.24 1.55 ;
       RECT 2.59 4.095 2.88 4.305 ;
       RECT 2.63 2.58 3.83 2.68 ;
       RECT 2.63 2.68 2.84 4.095 ;
       RECT 2.635 2.48 3.83 2.58 ;
-      RECT 2.69 1.19 3.24 1.55 ;
       RECT 2.735 1.55 2.935 2.48 ;
       RECT 3.02 2.93 3.28 3.79 ;
       RECT 3.15 4 4.71 4.16 ;
@@ -418,8 +415,9 @@ MACRO cbspal_bufd
       RECT 4.895 5.735 5.185 6.025 ;
       RECT 4.96 4.345 5.12 4.54 ;
       RECT 4.96 4.54 5.855 4.7 ;
-      RECT 5.13 3.2 5.43 3.52 ;
-      RECT 5.175 1.735 5.385 2.665 ;
+      RECT 5.13 3.23 5.43 3.55 ;
+      RECT 5.135 2.835 5.425 3.045 ;
+      RECT 5.175 1.735 5.385 2.835 ;
       RECT 5.375 4.025 5.665 4.345 ;
       RECT 5.375 5.735 5.665 5.78 ;
       RECT 5.375 5.78 5.855 5.98 ;
@@ -442,11 +440,11 @@ MACRO cbspal_bufd
       RECT 6.93 1.735 7.14 1.76 ;
       RECT 6.93 1.92 7.14 2.245 ;
       RECT 7.28 2.93 7.54 3.79 ;
-      RECT 7.32 1.19 7.87 1.55 ;
+      RECT 7.32 1.39 8.13 1.55 ;
       RECT 7.625 1.55 7.825 2.48 ;
       RECT 7.68 4.095 7.97 4.305 ;
       RECT 7.72 2.68 7.93 4.095 ;
-      RECT 7.87 0.69 8.13 1.55 ;
+      RECT 7.87 0.69 8.13 1.39 ;
       RECT 8.21 1.76 8.315 1.92 ;
       RECT 8.27 5.775 8.56 5.985 ;
       RECT 8.315 1.74 8.515 5.775 ;
@@ -509,7 +507,7 @@ MACRO cbspal_xor2d
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.855 4.1 8.545 4.3 ;
+        RECT 2.375 4.1 8.545 4.3 ;
         RECT 9.215 4.52 9.985 4.72 ;
     END
   END Y
@@ -520,7 +518,7 @@ MACRO cbspal_xor2d
       LAYER Metal2 ;
         RECT 7.295 4.52 8.78 4.72 ;
         RECT 8.78 4.055 8.98 4.72 ;
-        RECT 8.98 4.1 11.425 4.3 ;
+        RECT 8.98 4.1 14.905 4.3 ;
     END
   END Y_N
   PIN PC1
@@ -536,7 +534,7 @@ MACRO cbspal_xor2d
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.42 17.28 2.62 ;
+        RECT 0 2.84 17.28 3.04 ;
     END
   END PC3
   PIN DIS
@@ -584,9 +582,9 @@ MACRO cbspal_xor2d
       RECT 1.905 1.155 2.195 1.365 ;
       RECT 1.92 1.115 2.18 1.155 ;
       RECT 1.92 1.365 2.18 1.55 ;
-      RECT 2.415 0.69 2.625 1.825 ;
-      RECT 2.42 1.825 2.62 4.2 ;
-      RECT 2.625 0.69 2.73 1.55 ;
+      RECT 2.415 0.69 2.73 1.55 ;
+      RECT 2.415 4.055 2.625 4.345 ;
+      RECT 2.42 1.55 2.62 4.055 ;
       RECT 2.81 1.76 2.915 1.92 ;
       RECT 2.87 4.935 3.16 5.145 ;
       RECT 2.915 1.74 3.115 4.935 ;
@@ -612,13 +610,12 @@ MACRO cbspal_xor2d
       RECT 5.36 5.355 5.65 5.565 ;
       RECT 5.405 1.74 5.605 5.355 ;
       RECT 5.605 1.76 5.71 1.92 ;
-      RECT 5.79 0.69 6.105 1.55 ;
+      RECT 5.79 0.69 6.105 1.39 ;
+      RECT 5.79 1.39 6.6 1.55 ;
       RECT 5.855 4.095 6.145 4.305 ;
-      RECT 5.895 1.55 6.105 1.825 ;
-      RECT 5.9 1.825 6.1 2.48 ;
+      RECT 5.9 1.55 6.1 2.48 ;
       RECT 5.9 2.48 7.19 2.68 ;
       RECT 5.9 2.68 6.1 4.095 ;
-      RECT 6.105 1.19 6.6 1.55 ;
       RECT 6.38 2.93 6.64 3.79 ;
       RECT 6.51 4 8.07 4.16 ;
       RECT 6.68 1.76 7.09 1.92 ;
@@ -648,8 +645,9 @@ MACRO cbspal_xor2d
       RECT 8.32 5.38 9.695 5.54 ;
       RECT 8.32 5.8 9.695 5.96 ;
       RECT 8.32 5.96 8.48 6.155 ;
-      RECT 8.49 3.2 8.79 3.52 ;
-      RECT 8.535 1.735 8.745 2.665 ;
+      RECT 8.49 3.23 8.79 3.55 ;
+      RECT 8.495 2.835 8.785 3.045 ;
+      RECT 8.535 1.735 8.745 2.835 ;
       RECT 8.735 4.025 9.025 4.345 ;
       RECT 8.735 4.895 9.025 4.94 ;
       RECT 8.735 4.94 9.215 5.14 ;
@@ -677,11 +675,10 @@ MACRO cbspal_xor2d
       RECT 10.29 1.735 10.5 1.76 ;
       RECT 10.29 1.92 10.5 2.245 ;
       RECT 10.64 2.93 10.9 3.79 ;
-      RECT 10.68 1.19 11.175 1.55 ;
+      RECT 10.68 1.39 11.49 1.55 ;
       RECT 11.135 4.095 11.425 4.305 ;
-      RECT 11.175 0.69 11.385 1.825 ;
-      RECT 11.18 1.825 11.38 4.095 ;
-      RECT 11.385 0.69 11.49 1.55 ;
+      RECT 11.175 0.69 11.49 1.39 ;
+      RECT 11.18 1.55 11.38 4.095 ;
       RECT 11.57 1.76 11.675 1.92 ;
       RECT 11.63 5.355 11.92 5.565 ;
       RECT 11.675 1.74 11.875 5.355 ;
@@ -707,9 +704,9 @@ MACRO cbspal_xor2d
       RECT 14.12 4.935 14.41 5.145 ;
       RECT 14.165 1.74 14.365 4.935 ;
       RECT 14.365 1.76 14.47 1.92 ;
-      RECT 14.55 0.69 14.655 1.55 ;
-      RECT 14.655 0.69 14.865 1.825 ;
-      RECT 14.66 1.825 14.86 4.2 ;
+      RECT 14.55 0.69 14.865 1.55 ;
+      RECT 14.655 4.055 14.865 4.345 ;
+      RECT 14.66 1.55 14.86 4.055 ;
       RECT 15.085 1.155 15.375 1.365 ;
       RECT 15.1 1.115 15.36 1.155 ;
       RECT 15.1 1.365 15.36 1.55 ;
@@ -725,9 +722,7 @@ MACRO cbspal_xor2d
     LAYER Metal2 ;
       RECT 0.245 0.74 3.575 0.94 ;
       RECT 1.905 1.16 5.235 1.36 ;
-      RECT 2.375 1.58 6.145 1.78 ;
       RECT 4.115 0.74 13.165 0.94 ;
-      RECT 11.135 1.58 14.905 1.78 ;
       RECT 12.045 1.16 15.375 1.36 ;
       RECT 13.705 0.74 17.035 0.94 ;
   END

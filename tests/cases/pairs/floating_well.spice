@@ -10,4 +10,5 @@ Cw6 Y_N VSS 5.2705e-16
 Cw7 VNW well_0_6_37 3.2579e-16
 Cw8 PC1 well_0_6_37 1.283e-17
 Rfloat0 well_0_6_37 0 1e15
+Cdis DIS VSS 1.2e-15
 .ends cbspal_bufd

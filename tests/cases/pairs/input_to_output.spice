@@ -10,4 +10,5 @@ Cw6 A Y 3.1e-16
 Cw7 Y_N A 2.7e-16
 Cw8 A_N Y_N 4.0e-17
 Cw9 Y_N A_N 8.0e-18
+Cdis DIS VSS 1.2e-15
 .ends cbspal_xor2d

@@ -5,4 +5,5 @@ Cw1 A_N VSS 1.6257e-16
 Cw2 B VSS 6.332e-16
 Cw3 Y VSS 4.405e-16
 Cw4 Y_N VSS 4.405e-16
+Cdis DIS VSS 1.2e-15
 .ends cbspal_xor2d

@@ -6,4 +6,5 @@ Cw2 B PC1 1.456e-17
 Cw3 B_N PC1 2.456e-17
 Cw4 Y VSS 4.405e-16
 Cw5 Y_N VSS 4.405e-16
+Cdis DIS VSS 1.2e-15
 .ends cbspal_xor2d

@@ -6,4 +6,5 @@ Cw2 B VSS 6.332e-16
 Cw3 B_N VSS 6.332e-16
 Cw4 Y VSS 5.4060e-16
 Cw5 Y_N VSS 4.405e-16
+Cdis DIS VSS 1.2e-15
 .ends cbspal_xor2d

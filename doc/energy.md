@@ -12,13 +12,14 @@ Each CBSPAL cell has one deck, benches/energy_CELL.sp, that signoff runs once pe
 
 Each instance has its own 0 V sense source in every supply, so its energy is read apart from the others, and 10 fF loads each output rail. The input sources are behavioural and are left out of every figure. Cycle k applies bit k of an integer pattern, so a deck holds its whole sequence in two parameters. Cycle 0 is the warm-up, and cycles 1 to 16 run every ordered pair of vectors: the de Bruijn sequence of AB for the two-input cells and the reference, and 0 0 1 1 four times over for cbspal_bufd, whose four transitions each run four times and are averaged.
 
-Per cycle the deck measures E_clock (v times i of PC1 and PC3), the charge that DIS delivers while it rises (the first T/16), E_vnw, both rails in mid T3, the delay from PC1 to the rising rail, both at 50 % of VDD, and the largest forward bias of a rail over its latch island, the higher rail less PC1. It prints one line per cycle. The post step, `python -m besize.energy`, forms E = E_clock + VDD x Q_DIS + E_vnw and the figures of the specification:
+DIS pulses to the library's swing of 1.2 V (`.param dis_swing`, section DIS), or to VDD where that is lower. Per cycle the deck measures E_clock (v times i of PC1 and PC3), the charge that DIS delivers while it rises (the first T/16), E_vnw, both rails in mid T3, the delay from PC1 to the rising rail, both at 50 % of VDD, the largest forward bias of a rail over its latch island, the higher rail less PC1, and the higher rail at the end of T1, which DIS should have cleared. It prints one line per cycle, and its first line gives VDD and the DIS pulse height. The post step, `python -m besize.energy`, forms E = E_clock + VDD x Q_DIS + E_vnw, with VDD and never the DIS swing in E_dis and the figures of the specification:
 
 - NED and NSD on E and on E - E_dis, the larger of the two, and the worse of the two drives.
 - The mean E and E_dis of the drive with the larger mean.
 - NED ratio and energy ratio against hv_xor2_x1 in the same transient.
 - The delay, the largest over the transitions of both drives.
 - The forward bias fwd_v_F, the largest over both drives and the cycles after the warm-up, or 0 V where no rail rises above PC1.
+- The rail left at the end of T1, t1_v_F, the largest over both drives and the cycles after the warm-up, and the DIS pulse height dis_v_F.
 
 A cycle whose high rail is not above half of VDD, or whose low rail is not below it, is a wrong output. The post step then prints nothing else at that frequency, so its rows fail as not measured. It also prints the lowest high level and the highest low level in mid T3 (high_v_F, low_v_F), which the Liberty issue needs for `levels`. A garbled line, a missing cycle or transition, an ngspice error or a failed measure fails the whole run.
 
@@ -32,28 +33,28 @@ hv_xor2_x1 is a schematic only (cells/hv_xor2_x1/hv_xor2_x1.spice), not drawn. I
 
 <!-- energy table: written by benches/energy_report.py, do not edit by hand -->
 
-Made from the signoff run of .ci/run in a clean clone of commit 3230886 (2026-12-20, 8 cores, 1437 s in all). E is the mean over the transitions of the worse drive, in fJ.
+Made from the signoff run of 2026-12-20 on the working tree of this commit (8 cores). E is the mean over the transitions of the worse drive, in fJ.
 
 | cell | corner | frequency | mean E | E_dis | E - E_dis | NED | NSD | NED ratio | energy ratio | delay ns | forward bias V |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cbspal_bufd | tt | 1.25 MHz | 70.7 | 60.4 | 10.2 | 0.017 | 0.0072 | 0.014 | 1.20 | 0.056 | 0.346 |
-| cbspal_bufd | tt | 12.5 MHz | 74.5 | 60.4 | 14.1 | 0.009 | 0.0042 | 0.008 | 1.26 | 0.056 | 0.427 |
-| cbspal_bufd | tt | 125 MHz | 89.9 | 60.2 | 29.7 | 0.003 | 0.0013 | 0.002 | 1.53 | 0.105 | 0.559 |
-| cbspal_bufd | ss | 1.25 MHz | 57.3 | 49.0 | 8.3 | 0.018 | 0.0090 | 0.015 | 1.22 | 0.086 | 0.289 |
-| cbspal_bufd | ss | 12.5 MHz | 61.4 | 48.9 | 12.5 | 0.007 | 0.0031 | 0.005 | 1.31 | 0.087 | 0.380 |
-| cbspal_bufd | ss | 125 MHz | 79.2 | 48.6 | 30.6 | 0.002 | 0.0009 | 0.002 | 1.70 | 0.209 | 0.537 |
-| cbspal_and2d | tt | 1.25 MHz | 192.0 | 161.2 | 30.8 | 0.094 | 0.0376 | 0.077 | 3.25 | 0.090 | 0.361 |
-| cbspal_and2d | tt | 12.5 MHz | 199.3 | 160.8 | 38.5 | 0.077 | 0.0319 | 0.063 | 3.38 | 0.092 | 0.448 |
-| cbspal_and2d | tt | 125 MHz | 238.8 | 159.9 | 78.9 | 0.067 | 0.0277 | 0.054 | 4.08 | 0.252 | 0.628 |
-| cbspal_and2d | ss | 1.25 MHz | 155.6 | 130.5 | 25.1 | 0.099 | 0.0376 | 0.080 | 3.33 | 0.139 | 0.302 |
-| cbspal_and2d | ss | 12.5 MHz | 163.8 | 130.0 | 33.8 | 0.076 | 0.0308 | 0.061 | 3.50 | 0.142 | 0.406 |
-| cbspal_and2d | ss | 125 MHz | 213.4 | 128.8 | 84.6 | 0.072 | 0.0309 | 0.058 | 4.58 | 0.432 | 0.609 |
-| cbspal_xor2d | tt | 1.25 MHz | 194.6 | 148.4 | 46.1 | 0.098 | 0.0389 | 0.081 | 3.37 | 0.083 | 0.356 |
-| cbspal_xor2d | tt | 12.5 MHz | 195.5 | 148.2 | 47.3 | 0.084 | 0.0342 | 0.068 | 3.32 | 0.084 | 0.439 |
-| cbspal_xor2d | tt | 125 MHz | 222.3 | 147.6 | 74.7 | 0.076 | 0.0339 | 0.061 | 3.79 | 0.222 | 0.612 |
-| cbspal_xor2d | ss | 1.25 MHz | 153.8 | 120.0 | 33.9 | 0.104 | 0.0424 | 0.086 | 3.32 | 0.127 | 0.295 |
-| cbspal_xor2d | ss | 12.5 MHz | 157.4 | 119.7 | 37.6 | 0.083 | 0.0351 | 0.067 | 3.36 | 0.130 | 0.397 |
-| cbspal_xor2d | ss | 125 MHz | 192.7 | 118.8 | 74.0 | 0.080 | 0.0362 | 0.065 | 4.14 | 0.388 | 0.596 |
+| cbspal_bufd | tt | 1.25 MHz | 21.7 | 11.5 | 10.1 | 0.017 | 0.0074 | 0.014 | 0.37 | 0.056 | 0.346 |
+| cbspal_bufd | tt | 12.5 MHz | 25.4 | 11.5 | 13.9 | 0.010 | 0.0044 | 0.008 | 0.43 | 0.056 | 0.426 |
+| cbspal_bufd | tt | 125 MHz | 39.8 | 11.4 | 28.4 | 0.025 | 0.0126 | 0.020 | 0.68 | 0.102 | 0.558 |
+| cbspal_bufd | ss | 1.25 MHz | 18.7 | 10.5 | 8.2 | 0.019 | 0.0093 | 0.015 | 0.40 | 0.086 | 0.289 |
+| cbspal_bufd | ss | 12.5 MHz | 22.7 | 10.4 | 12.3 | 0.006 | 0.0029 | 0.005 | 0.49 | 0.087 | 0.380 |
+| cbspal_bufd | ss | 125 MHz | 39.2 | 10.4 | 28.9 | 0.086 | 0.0449 | 0.070 | 0.84 | 0.203 | 0.536 |
+| cbspal_and2d | tt | 1.25 MHz | 58.9 | 29.0 | 29.9 | 0.094 | 0.0367 | 0.076 | 1.00 | 0.082 | 0.359 |
+| cbspal_and2d | tt | 12.5 MHz | 63.8 | 28.7 | 35.1 | 0.081 | 0.0313 | 0.065 | 1.08 | 0.083 | 0.437 |
+| cbspal_and2d | tt | 125 MHz | 86.0 | 27.2 | 58.8 | 0.050 | 0.0183 | 0.041 | 1.47 | 0.198 | 0.608 |
+| cbspal_and2d | ss | 1.25 MHz | 50.5 | 26.3 | 24.2 | 0.095 | 0.0369 | 0.077 | 1.08 | 0.126 | 0.296 |
+| cbspal_and2d | ss | 12.5 MHz | 56.0 | 25.9 | 30.1 | 0.078 | 0.0301 | 0.063 | 1.20 | 0.128 | 0.394 |
+| cbspal_and2d | ss | 125 MHz | 82.0 | 24.4 | 57.5 | 0.066 | 0.0183 | 0.054 | 1.76 | 0.338 | 0.591 |
+| cbspal_xor2d | tt | 1.25 MHz | 72.6 | 26.9 | 45.7 | 0.051 | 0.0148 | 0.042 | 1.25 | 0.078 | 0.354 |
+| cbspal_xor2d | tt | 12.5 MHz | 71.5 | 26.8 | 44.7 | 0.033 | 0.0108 | 0.027 | 1.21 | 0.079 | 0.434 |
+| cbspal_xor2d | tt | 125 MHz | 85.8 | 25.7 | 60.1 | 0.037 | 0.0123 | 0.030 | 1.46 | 0.186 | 0.601 |
+| cbspal_xor2d | ss | 1.25 MHz | 57.8 | 24.5 | 33.3 | 0.051 | 0.0146 | 0.042 | 1.25 | 0.120 | 0.291 |
+| cbspal_xor2d | ss | 12.5 MHz | 59.1 | 24.4 | 34.7 | 0.033 | 0.0113 | 0.027 | 1.26 | 0.122 | 0.391 |
+| cbspal_xor2d | ss | 125 MHz | 79.1 | 23.1 | 55.9 | 0.065 | 0.0192 | 0.052 | 1.70 | 0.324 | 0.584 |
 
 | hv_xor2_x1 | corner | frequency | mean E | NED |
 | --- | --- | --- | --- | --- |
@@ -93,7 +94,7 @@ The latch of every CBSPAL cell now sits in an NWell island tied to PC1, folded i
 | cbspal_xor2d | ss | 12.5 MHz | 78.0 / 35.7 | 0.075 / 0.237 | 1.560 / 0.129 | 1.18 / 0.42 |
 | cbspal_xor2d | ss | 125 MHz | 149.5 / 70.5 | 0.059 / 0.134 | 0.751 / 0.390 | 1.50 / 0.60 |
 
-"Before" is the committed cells of commit baf3235 (well on VNW, N = 15), drawn and extracted again and run through the present decks with `signoff sim` on 2026-12-20, so that the forward-bias column exists for them. Its other figures equal the table of commit ff721b0 to the digits shown. "After" is the table above. E - E_dis and the forward bias are the worse of the two drives, in fJ and V. With the well on VNW no junction sees the forward bias column, which there only records how far the rail stays above PC1 after recovery.
+"Before" is the committed cells of commit baf3235 (well on VNW, N = 15), drawn and extracted again and run through the present decks with `signoff sim` on 2026-12-20, so that the forward-bias column exists for them. Its other figures equal the table of commit ff721b0 to the digits shown. "After" is the table of .ci/run of commit 0da7852, the landing of the latch well. E - E_dis and the forward bias are the worse of the two drives, in fJ and V. With the well on VNW no junction sees the forward bias column, which there only records how far the rail stays above PC1 after recovery.
 
 - E - E_dis of cbspal_bufd falls from 22.0 to 8.8 fJ at 1.25 MHz and from 28.9 to 12.5 fJ at 12.5 MHz (tt), as the review run of the bulk change predicted. The two-input cells fall from 75 to 84 fJ to 36 to 44 fJ at 1.25 MHz.
 - Every delay row is met. At 125 MHz the delay is 0.10 to 0.22 ns at tt and 0.21 to 0.39 ns at ss, against 0.37 to 0.76 ns before.
@@ -131,7 +132,7 @@ The pairs alone were not enough for cbspal_and2d. A first signoff run on the wor
 Three changes came after the first run:
 
 - cbspal_bufd's input pair moved from level 12 to level 14. On level 12 its Metal1 ran beside the Metal1 of the outputs' crossing, and A had 0.317 fF to Y against 0.197 fF from A_N to Y_N. An input falling in T3 beside the high output takes that coupling times VDD^2 from PC1, so the difference showed in NED.
-- cbspal_and2d holds F at VSS while either output is high, with an nMOS from F to VSS gated by each output (XM4Y, XM4YN, 0.5 um each, beside the output's M6). In T3 the footer is off and the falling inputs of the conducting path pushed F to -0.42 V, so the off device over an inner node tied to F leaked from the high rail for AB = 01 and 10 only. The cell grew from 36 to 40 sites. cbspal_xor2d has the same dip of F, but in every vector exactly one path under the high rail leaks, so it keeps no clamp. The same clamps added to its extracted netlist (the pairs-only layout, run with `signoff sim`) raised its NED ratio at 1.25 MHz and ss from 0.086 to 0.098.
+- cbspal_and2d holds F at VSS while either output is high, with an nMOS from F to VSS gated by each output (XM4Y, XM4YN, beside the output's M6, 0.5 um each as first drawn and 0.30 um since the DIS study). In T3 the footer is off and the falling inputs of the conducting path pushed F to -0.42 V, so the off device over an inner node tied to F leaked from the high rail for AB = 01 and 10 only. The cell grew from 36 to 40 sites. cbspal_xor2d has the same dip of F, but in every vector exactly one path under the high rail leaks, so it keeps no clamp. The same clamps added to its extracted netlist (the pairs-only layout, run with `signoff sim`) raised its NED ratio at 1.25 MHz and ss from 0.086 to 0.098.
 - The outputs of the two-input cells rise at both ends of each network at mirror positions, so that the gates at the two ends of a chain see the same output beside them. With the inner rise in the gap beside the M6, A of cbspal_and2d had 0.54 fF to Y_N against 0.31 fF for A_N.
 
 The F clamps alone (second run on the working tree) brought cbspal_and2d to 0.142 and 0.145 at 1.25 MHz and 0.118 and 0.113 at 12.5 MHz (tt and ss); the rises at both ends did the rest. benches/study/footer_t3.py runs the extracted cell with return-to-zero inputs and prints the lowest F and inner node in T3 and the power-clock energy of each vector (12.5 MHz, 2026-12-20):
@@ -140,18 +141,95 @@ The F clamps alone (second run on the working tree) brought cbspal_and2d to 0.14
 | --- | --- | --- | --- | --- |
 | cbspal_and2d, matched pairs only | tt | -0.418 to -0.436 | -0.426 to -0.440 | 38.3, 44.9, 47.7, 39.3 |
 | cbspal_and2d, matched pairs only | ss | -0.356 to -0.377 | not measured | 32.4, 35.4, 38.4, 33.6 |
-| cbspal_and2d, this commit | tt | -0.004 | -0.123 to -0.155 | 37.4, 37.8, 40.6, 38.1 |
-| cbspal_and2d, this commit | ss | -0.005 | -0.112 to -0.137 | 32.9, 33.2, 35.5, 33.5 |
-| cbspal_xor2d, this commit | tt | -0.420 to -0.422 | -0.428 to -0.429 | 48.4, 47.0, 48.1, 45.6 |
-| cbspal_xor2d, this commit | ss | -0.360 to -0.363 | -0.371 to -0.373 | 38.6, 37.2, 38.5, 36.2 |
+| cbspal_and2d, commit 3230886 | tt | -0.004 | -0.123 to -0.155 | 37.4, 37.8, 40.6, 38.1 |
+| cbspal_and2d, commit 3230886 | ss | -0.005 | -0.112 to -0.137 | 32.9, 33.2, 35.5, 33.5 |
+| cbspal_xor2d, commit 3230886 | tt | -0.420 to -0.422 | -0.428 to -0.429 | 48.4, 47.0, 48.1, 45.6 |
+| cbspal_xor2d, commit 3230886 | ss | -0.360 to -0.363 | -0.371 to -0.373 | 38.6, 37.2, 38.5, 36.2 |
+| cbspal_and2d, this commit | tt | -0.006 | -0.142 to -0.166 | 35.7, 36.2, 33.3, 35.1 |
+| cbspal_and2d, this commit | ss | -0.007 to -0.008 | -0.129 to -0.146 | 30.6, 31.0, 28.6, 30.1 |
+| cbspal_xor2d, this commit | tt | -0.425 to -0.428 | -0.433 to -0.436 | 44.9, 45.4, 44.6, 44.1 |
+| cbspal_xor2d, this commit | ss | -0.369 to -0.375 | -0.380 to -0.386 | 34.9, 35.1, 34.8, 34.1 |
 
-With the clamps the inner nodes still fall to about -0.15 V, because the lower device of a path turns off while its gate is still falling, and AB = 10 still costs 2.5 to 3 fJ more than the others. `besize pairs` also prints each input's coupling to Y and Y_N, which has no limit in the template but enters E through the falling inputs. In cbspal_and2d the sums over the inputs that are high with the high output are now 0.595, 0.601, 0.546 and 0.570 fF for AB = 00, 01, 10 and 11, against 0.319, 0.325, 0.545 and 0.507 fF before the rises moved.
+With the clamps the inner nodes still fall to about -0.15 V, because the lower device of a path turns off while its gate is still falling. On the cells of commit 3230886 AB = 10 cost 2.5 to 3 fJ more than the others. In this commit (levels beside DIS cleared, M6 and clamps at 0.30 um, DIS at 1.2 V, the deck driving DIS at the library's swing) it costs 1.5 to 2.9 fJ less. `besize pairs` also prints each input's coupling to Y and Y_N, which has no limit in the template but enters E through the falling inputs. In cbspal_and2d the sums over the inputs that are high with the high output are now 0.595, 0.601, 0.546 and 0.570 fF for AB = 00, 01, 10 and 11, against 0.319, 0.325, 0.545 and 0.507 fF before the rises moved.
+
+## DIS
+
+DIS comes from an ordinary driver on the domain's only supply, so its charge is counted at VDD whatever its swing: E_dis = VDD x Q_DIS, with Q_DIS the charge that the DIS source delivers while it rises. With DIS at VDD it was the largest term of every cell's energy, 60.4 fJ a cycle in cbspal_bufd and 148 to 161 fJ in the two-input cells at tt, against 59 fJ for hv_xor2_x1. The library now drives DIS to 1.2 V, the lowest swing at which every cell keeps its rows, and its M6 are 0.30 um wide.
+
+### The track
+
+DIS stays on level 5, and both levels beside it hold no Metal2 ("Row template"). PC3 moved from level 6 to level 7, and the output straps of the two-input cells left level 4 for their pin rows. `besize pairs` prints the DIS load of each cell, from the netlists of `signoff extract` (2026-12-20, before at commit bb8061e, after at this commit with M6 as drawn):
+
+| cell | on DIS, before | on DIS, after | to PC3, before / after | to Y and Y_N, before / after |
+| --- | --- | --- | --- | --- |
+| cbspal_bufd | 3.52 fF | 2.01 fF | 2.37 / 0.80 fF | 0.27 / 0.29 fF |
+| cbspal_and2d | 8.73 fF | 4.31 fF | 4.20 / 1.34 fF | 2.77 / 0.50 fF |
+| cbspal_xor2d | 7.58 fF | 3.99 fF | 3.82 / 1.26 fF | 1.94 / 0.36 fF |
+
+What is left to PC3 is the track two levels away and the crossing of the footer's riser under DIS. With M6 at 0.30 um the cells carry 1.97, 4.21 and 3.89 fF.
+
+### Swing study
+
+benches/study/dis_swing.py runs each cell's energy deck with DIS at 3.3, 2.5, 1.8, 1.5 and 1.2 V (at ss the 3.3 V point is VDD, 3.0 V), at tt and ss and at all three frequencies with both drives, in one run folder per variant, corner and swing, one ngspice thread each. The variants are the M6 as drawn (0.50 um), every M6 at 0.30 um, and for the two-input cells the four inner-node M6 deleted with the two output M6 at 0.30 um. Each variant other than the cells as drawn is its schematic edited, drawn and extracted with `signoff extract`. In cbspal_and2d the F clamps share their Activ with the output M6 and take their width. The study also splits Q_DIS into the M6 gates (a deck with only the variant's M6, driven by the same pulse) and the wiring (the extracted capacitance on DIS times the pulse height). `make study` runs it. The whole table, 240 rows, is in "DIS swing study" (doc/dis_study.md, written by the script). The study ran on 2026-12-20 (80 decks on 7 workers, about 54 minutes) on the layout of this commit while its M6 were still 0.50 um, so its 0.30 um variant is the cells as committed. Charges and E_dis are at 12.5 MHz, the rest over all three frequencies:
+
+| variant | corner | swing V | Q_DIS fC | gates / wiring fC | E_dis fJ | NED ratio, largest | energy ratio 1.25 / 12.5 / 125 MHz | delay ns | rail left after T1, V |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| bufd, M6 as drawn | tt | 3.3 | 13.32 | 7.92 / 6.64 | 43.9 | 0.014 | 0.92 / 0.98 / 1.26 | 0.106 | 0.000 |
+| bufd, M6 as drawn | tt | 1.2 | 4.18 | 2.29 / 2.41 | 13.8 | 0.014 | 0.41 / 0.47 / 0.72 | 0.104 | 0.006 |
+| bufd, M6 as drawn | ss | 3.3 | 11.78 | 6.86 / 6.04 | 35.3 | 0.015 | 0.93 / 1.02 / 1.41 | 0.210 | 0.000 |
+| bufd, M6 as drawn | ss | 1.2 | 4.14 | 2.24 / 2.41 | 12.4 | 0.022 | 0.44 / 0.53 / 0.90 | 0.205 | 0.008 |
+| bufd, M6 at 0.30 um | tt | 3.3 | 10.68 | 4.97 / 6.50 | 35.2 | 0.014 | 0.77 / 0.83 / 1.10 | 0.104 | 0.001 |
+| bufd, M6 at 0.30 um | tt | 1.2 | 3.49 | 1.47 / 2.36 | 11.5 | 0.020 | 0.37 / 0.43 / 0.68 | 0.102 | 0.007 |
+| bufd, M6 at 0.30 um | ss | 3.3 | 9.53 | 4.33 / 5.91 | 28.6 | 0.015 | 0.78 / 0.88 / 1.25 | 0.206 | 0.001 |
+| bufd, M6 at 0.30 um | ss | 1.2 | 3.47 | 1.45 / 2.36 | 10.4 | 0.070 | 0.40 / 0.49 / 0.84 | 0.203 | 0.026 |
+| and2d, M6 as drawn | tt | 3.3 | 34.63 | 23.76 / 14.22 | 114.3 | 0.075 | 2.47 / 2.57 / 3.10 | 0.212 | 0.002 |
+| and2d, M6 as drawn | tt | 1.2 | 10.84 | 6.87 / 5.17 | 35.8 | 0.075 | 1.13 / 1.21 / 1.64 | 0.206 | 0.062 |
+| and2d, M6 as drawn | ss | 3.3 | 30.50 | 20.59 / 12.92 | 91.5 | 0.076 | 2.50 / 2.64 / 3.44 | 0.364 | 0.001 |
+| and2d, M6 as drawn | ss | 1.2 | 10.69 | 6.71 / 5.17 | 32.1 | 0.076 | 1.22 / 1.34 / 1.98 | 0.351 | 0.065 |
+| and2d, M6 at 0.30 um | tt | 3.3 | 26.73 | 14.90 / 13.90 | 88.2 | 0.076 | 2.02 / 2.11 / 2.61 | 0.204 | 0.008 |
+| and2d, M6 at 0.30 um | tt | 1.2 | 8.71 | 4.41 / 5.05 | 28.7 | 0.076 | 1.00 / 1.08 / 1.47 | 0.198 | 0.092 |
+| and2d, M6 at 0.30 um | ss | 3.3 | 23.76 | 12.99 / 12.63 | 71.3 | 0.077 | 2.06 / 2.19 / 2.93 | 0.352 | 0.008 |
+| and2d, M6 at 0.30 um | ss | 1.2 | 8.64 | 4.34 / 5.05 | 25.9 | 0.077 | 1.08 / 1.20 / 1.76 | 0.338 | 0.110 |
+| and2d, no inner-node M6 | tt | 3.3 | 14.60 | 4.97 / 10.50 | 48.2 | 0.073 | 1.28 / 1.37 / 1.80 | 0.184 | 0.033 |
+| and2d, no inner-node M6 | tt | 1.2 | 4.85 | 1.47 / 3.82 | 16.0 | 0.074 | 0.72 / 0.80 / 1.13 | 0.180 | 0.183 |
+| and2d, no inner-node M6 | ss | 3.3 | 13.09 | 4.33 / 9.55 | 39.3 | 0.075 | 1.31 / 1.44 / 2.07 | 0.322 | 0.038 |
+| and2d, no inner-node M6 | ss | 1.2 | 4.84 | 1.45 / 3.82 | 14.5 | 0.160 | 0.77 / 0.88 / 1.35 | 0.315 | 0.239 |
+| xor2d, M6 as drawn | tt | 3.3 | 33.34 | 23.76 / 13.16 | 110.0 | 0.041 | 2.69 / 2.65 / 3.02 | 0.196 | 0.006 |
+| xor2d, M6 as drawn | tt | 1.2 | 10.23 | 6.87 / 4.79 | 33.8 | 0.041 | 1.36 / 1.33 / 1.61 | 0.190 | 0.070 |
+| xor2d, M6 as drawn | ss | 3.3 | 29.40 | 20.59 / 11.97 | 88.2 | 0.040 | 2.63 / 2.65 / 3.28 | 0.343 | 0.005 |
+| xor2d, M6 as drawn | ss | 1.2 | 10.16 | 6.71 / 4.79 | 30.5 | 0.041 | 1.37 / 1.40 / 1.88 | 0.330 | 0.071 |
+| xor2d, M6 at 0.30 um | tt | 3.3 | 25.46 | 14.90 / 12.83 | 84.0 | 0.042 | 2.25 / 2.21 / 2.55 | 0.192 | 0.011 |
+| xor2d, M6 at 0.30 um | tt | 1.2 | 8.12 | 4.41 / 4.66 | 26.8 | 0.042 | 1.25 / 1.21 / 1.46 | 0.186 | 0.098 |
+| xor2d, M6 at 0.30 um | ss | 3.3 | 22.66 | 12.99 / 11.66 | 68.0 | 0.042 | 2.20 / 2.22 / 2.80 | 0.335 | 0.013 |
+| xor2d, M6 at 0.30 um | ss | 1.2 | 8.12 | 4.34 / 4.66 | 24.4 | 0.052 | 1.25 / 1.26 / 1.70 | 0.324 | 0.115 |
+| xor2d, no inner-node M6 | tt | 3.3 | 13.55 | 4.97 / 9.44 | 44.7 | 0.048 | 1.55 / 1.50 / 1.76 | 0.170 | 0.039 |
+| xor2d, no inner-node M6 | tt | 1.2 | 4.48 | 1.47 / 3.43 | 14.8 | 0.059 | 1.03 / 0.97 / 1.15 | 0.167 | 0.180 |
+| xor2d, no inner-node M6 | ss | 3.3 | 12.14 | 4.33 / 8.58 | 36.4 | 0.049 | 1.49 / 1.49 / 1.96 | 0.303 | 0.044 |
+| xor2d, no inner-node M6 | ss | 1.2 | 4.47 | 1.45 / 3.43 | 13.4 | 0.156 | 0.98 / 0.97 / 1.32 | 0.299 | 0.235 |
+
+Every output was right in all 240 rows. The rail left at the end of T1 is the higher of Y and Y_N after DIS has fallen, the largest over the cycles after the warm-up.
+
+- **Charge.** Q_DIS falls with the swing a little faster than linearly, because a lower swing barely inverts M6. For cbspal_bufd at tt it goes from 13.3 fC at 3.3 V with M6 as drawn to 3.5 fC at 1.2 V with 0.30 um, and E_dis from 44 to 11.5 fJ. The two-input cells go from 33 to 35 fC to 8.1 to 8.7 fC (27 to 29 fJ).
+- **Split.** At 3.3 V the M6 gates take more than the wiring in the two-input cells (23.8 against 13 to 14 fC as drawn), and at 1.2 V with 0.30 um the two are alike (4.4 against 4.7 to 5.1 fC). Gates plus wiring overstate the measured charge by 6 to 14 % over the 16 checks at tt and 12.5 MHz, the most for the two-input cells at 1.2 V. We have not traced the difference. It is well inside what the check is for, which is to catch a split off by a factor of 2.
+- **Balance and delay.** No NED-ratio row and no delay row moves by much with the swing, except at 125 MHz and ss with 0.30 um M6, where a 1.2 V pulse leaves up to 0.115 V on a rail after T1. There the NED ratio rises from 0.002 at 3.3 V to 0.070 in cbspal_bufd, from 0.040 to 0.054 in cbspal_and2d and from 0.036 to 0.052 in cbspal_xor2d. All stay under 0.1.
+- **Energy ratio.** cbspal_bufd at 1.2 V with 0.30 um M6 comes to 0.37 and 0.43 at tt and 0.40 and 0.49 at ss at 1.25 and 12.5 MHz, under the 0.5 of the specification, and 0.68 and 0.84 at 125 MHz. The two-input cells stay at 1.00 to 1.76.
+
+### Library swing and M6 width
+
+The library's DIS swing is 1.2 V. It is the lowest of the five at which every cell keeps each NED-ratio row, each delay row and right outputs at tt and ss at all three frequencies, with M6 as drawn and with every M6 at 0.30 um alike. No row that the cells met at 3.3 V fails at 1.2 V. The benches (`.param dis_swing`), the characterisation, the Liberty files (the `input_voltage` group cbspal_dis on pin DIS), the Verilog models and signoff's `levels` take it from `DIS_SWING` in besize/template.py ("Liberty and Verilog views").
+
+Every M6 is now 0.30 um, as are the F clamps of cbspal_and2d, which share their Activ. Every row the cells met with 0.50 um still holds at 1.2 V, and the widths are the loop's to vary.
+
+### Inner-node M6
+
+The four M6 on the inner nodes of each two-input cell stay. Without them (output M6 at 0.30 um) the cells need only 30 and 28 sites against 40 and 36, and E_dis at 1.2 V falls from 28.7 to 16.0 fJ (cbspal_and2d, tt), but at 1.2 V the NED ratio at 125 MHz and ss rises to 0.160 (cbspal_and2d) and 0.156 (cbspal_xor2d), and a rail keeps up to 0.24 V at the end of T1, against 0.11 to 0.12 V with them. The inner-node M6 would go only if NED held without them at both drives, and it does not at 125 MHz and ss. At 1.5 V the cells without them keep every row (0.051 and 0.045) with energy ratios of 0.80 to 1.51, below the 1.00 to 1.76 of the design as chosen. That trade of swing against area is left to the loop.
 
 ## Findings
 
-- Every NED-ratio row is met at tt and ss: 0.002 to 0.015 for cbspal_bufd, 0.054 to 0.080 for cbspal_and2d and 0.061 to 0.086 for cbspal_xor2d. Before the matched pairs the two-input cells stood at 0.106 to 0.465. Section Rail pairs and the F clamp gives the steps.
-- Every delay row is met. The slowest is cbspal_and2d at 125 MHz and ss, 0.432 ns, up from 0.379 ns with the F clamps on its outputs.
-- DIS dominates the energy even more. At VDD it costs 60.4 fJ a cycle in cbspal_bufd, 148.4 fJ in cbspal_xor2d and 161.2 fJ in cbspal_and2d, against 8.3 to 84.6 fJ for the rest. No energy-ratio row can be met with DIS at VDD. Of the DIS wiring, 2.37 fF (cbspal_bufd), 4.20 fF (cbspal_and2d) and 3.82 fF (cbspal_xor2d) is coupling to PC3 on the level beside it, from the extracted netlists of this run. The DIS study is not run yet.
+- Every NED-ratio row is met at tt and ss: 0.005 to 0.070 for cbspal_bufd, 0.041 to 0.077 for cbspal_and2d and 0.027 to 0.052 for cbspal_xor2d. With DIS at VDD, M6 at 0.50 um and the levels beside DIS occupied (commit 3230886) they were 0.002 to 0.015, 0.054 to 0.080 and 0.061 to 0.086. The bufd row at 125 MHz and ss rose from 0.002 to 0.070, where a 1.2 V pulse on 0.30 um M6 leaves up to 0.026 V on a rail after T1 (at 1.5 V the study gives 0.015 with 0.007 V left). cbspal_xor2d improved at every point, to about half at 1.25 and 12.5 MHz. The DIS study gives it the same NED ratios at 3.3 V, so the gain comes with the layout of this commit rather than with the swing.
+- Every delay row is met. The slowest is cbspal_and2d at 125 MHz and ss, 0.338 ns, down from 0.432 ns.
+- E_dis is now 10.4 to 11.5 fJ a cycle in cbspal_bufd and 23.1 to 29.0 fJ in the two-input cells, against 48.6 to 161.2 fJ with DIS at VDD. cbspal_bufd meets its energy-ratio rows at 1.25 and 12.5 MHz at both corners (0.37 to 0.49) and misses at 125 MHz (0.68 and 0.84), where E - E_dis alone is 28 to 29 fJ. The two-input cells stand at 1.00 to 1.76, and E - E_dis alone is 0.51 to 1.24 of the reference's mean, so no DIS swing can bring them to 0.5.
+- The forward bias of a rail over its island is unchanged by the swing, 0.29 to 0.61 V.
 - ngspice's noise is small beside these figures. The four repeats of each cbspal_bufd transition differ by at most 0.04 fJ.
 
 ## Checks of the energy integral and the delay
@@ -168,7 +246,7 @@ tests/test_energy.py runs four decks of ideal elements (tests/cases/energy) thro
 | a rail that stops at 0.25 V as PC1 falls to 0, on Y and then on Y_N, with the other rail at 0.1 V | 0.25 V | 0.250 V |
 | both rails 0.1 V below PC1 throughout, taken as 0 V | -0.10 V | -0.100 V |
 
-The NED, NSD, ratio and worst-drive code is tested on synthetic bench output with hand-calculated results, with each worst picked in both orders.
+The NED, NSD, ratio and worst-drive code is tested on synthetic bench output with hand-calculated results, with each worst picked in both orders. One such output pulses DIS to 1.2 V at a VDD of 3.3 V with 4.4 fC a cycle, and the test wants E_dis = 14.52 fJ (VDD times the charge), not the 5.28 fJ of the swing times the charge.
 
 ## Faults
 
@@ -176,9 +254,9 @@ The faults check of the same signoff run gave:
 
 | fault | row or command | clean, tt / ss | with the fault, tt / ss | verdict |
 | --- | --- | --- | --- | --- |
-| no_m6_bufd | bufd_ned_ratio_12m5 | 0.008 / 0.005 | 0.551 / 0.520 | caught |
-| no_m6_xor2d | xor2d_ned_ratio_12m5 | 0.068 / 0.067 | 0.084 / 0.083 | missed, listed |
-| ecrl_and2d_ned | and2d_ned_ratio_12m5 | 0.063 / 0.061 | 0.421 / 0.398 | caught |
+| no_m6_bufd | bufd_ned_ratio_12m5 | 0.008 / 0.005 | 0.547 / 0.522 | caught |
+| no_m6_xor2d | xor2d_ned_ratio_12m5 | 0.027 / 0.027 | 0.038 / 0.038 | missed, listed |
+| ecrl_and2d_ned | and2d_ned_ratio_12m5 | 0.065 / 0.063 | 0.403 / 0.380 | caught |
 | ecrl_and2d_sym | besize symcheck cbspal_and2d | passes | exits 1 on rule 1 | caught |
 
 Without the M6 on Y, the residue on Y of cbspal_xor2d drains through an on device into an inner node's M6 while the inputs rise in T1, as the plan expects, and NED moves by less than the row allows. The case stays in and is listed (``cbspal:faults:no_m6_xor2d``). symcheck's rule 4 refuses both M6 faults on the schematic.

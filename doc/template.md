@@ -12,7 +12,8 @@ Every cell of cbspal_hv sits on one row template. The site cbspal_site is 0.48 u
 | latch island | one NWell on PC1, from 2.24 um up to at most 4.57 um, at least 1.80 um from either side | NW.b1 to the VNW well of any neighbour |
 | pSD | static cells: a band from 2.46 um to 6.84 um; CBSPAL cells: the generator's, round each latch device | pSD.i1 below the pMOS, pSD.d1 to the tap's NWell tie |
 | ThickGateOx | whole cell, side to side, and 0.42 um past each edge | TGO.e between cells, TGO.a round the tap's ties |
-| DIS, PC3, PC1 | Metal2, 0.20 um, on levels 5, 6 and 8 (2.10, 2.52, 3.36 um) | CBSPAL cells only |
+| DIS, PC3, PC1 | Metal2, 0.20 um, on levels 5, 7 and 8 (2.10, 2.94, 3.36 um) | CBSPAL cells only |
+| levels 4 and 6 | no Metal2 | DIS draws the same charge from any neighbour, PC3 included, because PC3 is held at VDD through T1 |
 | clock track ends | on both sides of the cell | abutted CBSPAL cells of one stage join their tracks, as they join the rails |
 | signal pins | Metal1 landings centred on x = 0.24 + 0.48 i, y = 0.42 j, the two pins of a pair on the columns either side of the centre | no pin on a clock track's level; a pin under its own net's Metal2 takes that Metal2 into its LEF pin |
 | gate length | 0.45 um nMOS, 0.40 um pMOS | Gat.a3, Gat.a4 |
@@ -66,7 +67,9 @@ A row of CBSPAL cells carries one stage, so its DIS, PC3 and PC1 run the whole r
 
 ## The latch
 
-M1 and M2 are two fingers each, drawn by the kit's generator with their gate contacts on top, either side of the island's tie: PC1, Y, PC1, then the tie, then PC1, Y_N, PC1. The PC1 track on level 8 crosses both devices and lands on each PC1 strip and on the tie. Each output rises beside its pull-down network, jogs at 2.58 um under its latch device into the middle strip, and rises outside the island to cross over it on Metal2 to the gate contact of the other device. The jog lies between the DIS landings on level 5 and the pMOS strips, which is why DIS sits below PC3.
+M1 and M2 are two fingers each, drawn by the kit's generator with their gate contacts on top, either side of the island's tie: PC1, Y, PC1, then the tie, then PC1, Y_N, PC1. The PC1 track on level 8 crosses both devices and lands on each PC1 strip and on the tie. Each output rises beside its pull-down network, jogs at 2.58 um under its latch device into the middle strip, and rises outside the island to cross over it on Metal2 to the gate contact of the other device. The jog lies between the DIS landings on level 5 and the pMOS strips, which is why DIS sits below the latch.
+
+PC3 runs on level 7, across the bottom of the latch, so that levels 4 and 6 beside DIS hold no Metal2 (`CellLayout.check_quiet`). The footer's gate rises at the centre of the cell to a PC3 landing under the island's tie. The tie sits 0.03 um above the PC1 track and takes its Via1 with the endcaps along the row, which keeps M1.b between the tie's Metal1 and that landing.
 
 ## Two-input CBSPAL cells
 
@@ -88,15 +91,17 @@ The latch and its island sit over the three middle devices, so that no data gate
 | --- | --- |
 | 2 | F across the middle, the inner node on the cell side of each network |
 | 3 | the inner node on the footer side of each network |
-| 4 | the two output ends of each network, and the gate of the output's F clamp |
-| 5, 6, 8 | DIS, PC3, PC1 |
+| 4 | nothing, it lies beside DIS |
+| 5 | DIS |
+| 6 | nothing, it lies beside DIS |
+| 7, 8 | PC3, PC1 |
 | 10, 11 | Y and Y_N: pin row and cross row |
 | 12, 13 | A and A_N: pin row and cross row |
 | 14, 15 | B and B_N: cross row and pin row |
 
 cbspal_and2d holds an F clamp gated by each output, which widens it to 40 sites ("Energy, balance and delay of the CBSPAL cells", section Rail pairs and the F clamp). cbspal_xor2d has none and stays at 36 sites.
 
-Each output rises at both ends of its network, 0.08 um off the end strip away from the end gate, up to its pin row, and jogs from the inner rise under its latch device into the drain. The data gates at the two ends of a network then have the same output beside them. With a rise only at the inner end, A of cbspal_and2d (a gate at the outer end) had 0.14 fF more to VSS than A_N (a gate at the inner end). With the inner rise in the gap beside the M6 and a second rise outside the island, A had 0.54 fF to Y_N against 0.31 fF for A_N.
+Each output rises at both ends of its network, 0.08 um off the end strip away from the end gate, up to its pin row, where the two rises join on Metal2, and jogs from the inner rise under its latch device into the drain. The gate of its F clamp rises straight into the jog. The data gates at the two ends of a network then have the same output beside them. With a rise only at the inner end, A of cbspal_and2d (a gate at the outer end) had 0.14 fF more to VSS than A_N (a gate at the inner end). With the inner rise in the gap beside the M6 and a second rise outside the island, A had 0.54 fF to Y_N against 0.31 fF for A_N.
 
 ## Rail pairs
 
@@ -112,8 +117,8 @@ The LEF gives each signal pin as the Metal2 that its Via1 reach, on the pin row 
 
 | cell | VNW, PC1 and PC3, summed | largest to VSS | largest to DIS |
 | --- | --- | --- | --- |
-| cbspal_bufd | 0.0181 fF | 0.014 fF | 0.0000 fF |
-| cbspal_and2d | 0.0395 fF | 0.053 fF | 0.0000 fF |
-| cbspal_xor2d | 0.0364 fF | 0.037 fF | 0.0000 fF |
+| cbspal_bufd | 0.0182 fF | 0.014 fF | 0.0000 fF |
+| cbspal_and2d | 0.0396 fF | 0.048 fF | 0.0020 fF |
+| cbspal_xor2d | 0.0365 fF | 0.037 fF | 0.0000 fF |
 
 cbspal_bufd meets the summed row, and the two-input cells miss it and are listed in signoff/pending. The outputs' crossing alone takes 0.017 fF of it in every cell. It sits just above the island, where Metal1 of Y and Metal2 of Y_N see the NWell on PC1 at different heights. In cbspal_and2d, A and B have a gate at the outer end of a network where A_N and B_N have theirs at the inner end. The tops of the two AND paths under Y_N are A and A_N, and the tops of those under Y are B and B_N, so no order of the SyAL paths avoids it.

@@ -25,6 +25,8 @@ Internal power is the energy that VNW gives while the rail rises (rise_power) an
 
 Leakage is given for every legal input vector with PC1 high and low, PC3 high and DIS low, each from an operating point of all sources.
 
+DIS pulses to the library's DIS swing of 1.2 V (`DIS_SWING` in besize/template.py), every other input to VDD. Each library states this with two `input_voltage` groups, cbspal_vdd (0 to VDD) on every input but DIS and cbspal_dis (0 to 1.2 V) on DIS, and signoff/cbspal.toml gives each CBSPAL cell `levels` with DIS = [0, 1.2], so that signoff's logic and arcs checks drive DIS as the benches do. The characterisation decks drive DIS to the same level, and its pin capacitance is the charge over 1.2 V. The Liberty groups and the first line of each Verilog model are written from `DIS_SWING`, and tests/test_views.py and tests/test_energy.py fail when the signoff levels or the energy decks part from it.
+
 The data pins carry `setup_rising` and `hold_falling` arcs. They are found by bisection (seven steps) with the power-clock waveforms of the Power clock rules and 10 fF per rail. A step is a violation when a rail is on the wrong side of VDD/2 in mid T3 or at the end of T3, or when the cycle costs more than twice the mean energy of the same cycle with the data in T1. Setup is searched half a ramp either side of PC1's 50 % point on its rise. Hold is searched from the start of T3 to half a ramp after PC1's 50 % point on its fall, because a rail that changes in T3 still meets the held outputs. The tables hold the last passing step, over PC1 slews of 1.2, 12 and 120 ns and data slews of 0.06 and 0.6 ns. A rise constraint of A is the pair's rise, which is the fall constraint of A_N.
 
 The Verilog model evaluates on the rising edge of PC1 unless DIS is high, and clears both rails on the falling edge of PC1 and on the rising edge of DIS. Its specify delays and limits are the Liberty figures of the tt library at the 125 MHz point (PC1 slew 1.2 ns, 10 fF, data slew 0.06 ns), the worse of rise and fall for a limit.
@@ -40,5 +42,5 @@ signoff does not simulate constraints of a cell with `vectors`, so `besize setup
 ## Findings
 
 - At ss, a PC1 ramp of 0.4 ns or less with 40 fF on the rising rail of cbspal_and2d or cbspal_xor2d let the other rail's pMOS beat the series pull-down (two 1 um nMOS against a 2 um pMOS), and the latch settled wrong (Y_N held at 2.3 V). That was measured with the latch well on VNW and has not been repeated on the island. The two-input cells keep max_capacitance 0.03 pF, and their tables stop there.
-- With the energy criterion, hold at 125 MHz is limited by the search bracket, not by a violation. A rail that changes at the start of T3 costs less than twice the mean energy and leaves the outputs right. The Liberty value is then the start of T3, and the 30 % short case lies in T2. With the latch on PC1 that case is not disturbed either, because the footer is still turning off and the latch holds, so 32 of the 40 hold cases at 125 MHz are listed misses of `besize setuphold` (signoff/pending).
-- Setup at 125 MHz lies between -0.13 and +0.16 ns at tt, against about -0.25 ns with the latch well on VNW: the latch on PC1 commits sooner after PC1 passes |Vtp|. Ten setup cases are within one or two bisection steps of 0, so 30 % short lies in the same step, and they are listed misses too.
+- With DIS at VDD the hold search at 125 MHz reached the start of T3 without a violation in 32 of the 40 hold cases, because a rail that changed there cost less than twice the mean energy. With DIS at 1.2 V the mean energy is about half as large, so twice the mean is reached sooner, and hold at 125 MHz now lies between -1.25 and +0.16 ns (`besize setuphold`, 2026-12-20, on the views of this commit). Three hold cases, at -0.031 and +0.031 ns, are listed misses, because 30 % of so small a value moves the edge by 0.01 ns.
+- Setup at 125 MHz lies between +0.016 and +0.33 ns at tt and between -0.047 and +0.33 ns at ss. Seven setup cases of the two-input cells are within one or two bisection steps of 0, so 30 % short lies in the same step, and they are listed misses too.
