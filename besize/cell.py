@@ -97,21 +97,28 @@ def models(corner, pdk_root):
             f".temp {corner.temp}"]
 
 
+def bench_header(title, corner, netlist, pdk_root):
+    """Deck lines in place of a bench's title: the corner's models, VDD and the cell's netlist."""
+    return [f"* {title}", *models(corner, pdk_root), f".param vdd={corner.vdd}", f".include {Path(netlist).resolve()}"]
+
+
+def absolute_include(line, root="."):
+    """An .include of a path relative to `root`, made absolute for a deck run in its own folder."""
+    include = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+    if include and not Path(include[1]).is_absolute():
+        return f".include {(Path(root) / include[1]).resolve()}"
+    return line
+
+
 def assemble(deck, corner, netlist, period, cload, pdk_root):
     """The bench as ngspice runs it: our header in place of the title, one frequency, our load."""
     lines = Path(deck).read_text().splitlines()
-    header = [
-        f"* {Path(deck).stem} at {corner.name}, {corner.vdd} V, {corner.temp} C",
-        *models(corner, pdk_root),
-        f".param vdd={corner.vdd}",
-        f".include {Path(netlist).resolve()}",
-    ]
+    header = bench_header(f"{Path(deck).stem} at {corner.name}, {corner.vdd} V, {corner.temp} C", corner, netlist,
+                          pdk_root)
     body = []
     loops = 0
     for line in lines[1:]:
-        include = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
-        if include and not Path(include[1]).is_absolute():
-            line = f".include {Path(include[1]).resolve()}"
+        line = absolute_include(line)
         if re.match(r"^\s*foreach per\s", line):
             line = re.sub(r"foreach per\s.*$", f"foreach per {period:.6g}", line)
             loops += 1

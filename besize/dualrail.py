@@ -145,8 +145,7 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
 
     left.inner = inner
     if discharged:
-        side, inside = inner[0], inner[-1]
-        left.pair = cell.chain([discharge_of(cell, side), discharge_of(cell, inside)], x, (side, "VSS", inside))
+        left.pair = cell.chain([discharged[0], discharged[-1]], x, (inner[0], "VSS", inner[-1]))
         x = left.pair.activ.x1 + OUTPUT_GAP
     left.chain = cell.chain(names, x, strips)
     left.columns = _columns(cell, names, left.chain)
@@ -157,10 +156,10 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
     right.inner = inner[::-1]
     right.chain = cell.chain(names, right.outer.activ.x1 + OUTPUT_GAP, strips)
     right.columns = _columns(cell, names, right.chain)
-    if inner_discharge(cell, inner):
-        side, inside = right.inner[0], right.inner[-1]
-        right.pair = cell.chain([discharge_of(cell, inside), discharge_of(cell, side)],
-                                right.chain.activ.x1 + OUTPUT_GAP, (inside, "VSS", side))
+    discharged = inner_discharge(cell, inner)
+    if discharged:
+        right.pair = cell.chain([discharged[0], discharged[-1]], right.chain.activ.x1 + OUTPUT_GAP,
+                                (inner[0], "VSS", inner[-1]))
 
     # VSS
     for device in (left.pair, left.outer, m3, right.outer, right.pair):

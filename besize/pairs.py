@@ -142,10 +142,14 @@ def capacitances(subckt, aliases=None):
 
 def dis_load(subckt):
     """Zeptofarads from DIS to each other net, largest first, with floating wells counted as VNW."""
-    table = capacitances(subckt, {node: "VNW" for node in floating_wells(subckt)})
-    load = {other: zeptofarads(value) for (net, other), value in table.items() if net == "DIS"}
+    load = load_of("DIS", capacitances(subckt, {node: "VNW" for node in floating_wells(subckt)}))
     if not load:
         raise PairsError(f"{subckt.name}: no C line on DIS")
+    return load
+
+
+def load_of(net, table):
+    load = {other: zeptofarads(value) for (first, other), value in table.items() if first == net}
     return dict(sorted(load.items(), key=lambda item: (-item[1], item[0])))
 
 
@@ -180,9 +184,8 @@ def check(subckt, source, ports):
                 report.outputs[rail] = {output: zeptofarads(table.get((rail, output), 0.0)) for output in OUTPUTS}
 
     # DIS LOAD
-    if any("DIS" in (net, other) for net, other in table):
-        report.dis = dis_load(subckt)
-    else:
+    report.dis = load_of("DIS", table) or None
+    if report.dis is None:
         report.failures.append("no C line on DIS, so the extraction is not that of a CBSPAL cell")
 
     # LIMITS

@@ -138,13 +138,14 @@ vdis dis 0 pulse(0 {min(dis_swing, vdd)} 0 {per/16} {per/16} {per/8} {per})
 """
 
 
-def test_deck_takes_the_swing_and_our_header(study, tt):
-    text = study.swing_deck(DECK, "benches/energy_bufd.sp", tt, "/tmp/nokit/cbspal_bufd.spice", 1.2, PDK_ROOT)
+def test_deck_takes_the_swing_and_our_header(study, tt, tmp_path):
+    netlist = tmp_path / "cbspal_bufd.spice"
+    text = study.swing_deck(DECK, "benches/energy_bufd.sp", tt, netlist, 1.2, PDK_ROOT)
     lines = text.splitlines()
     assert lines[0] == "* energy_bufd at tt, 3.3 V, 25 C, DIS swing 1.2 V"
     assert lines[1] == f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt"
     assert ".param vdd=3.3" in lines
-    assert ".include /tmp/nokit/cbspal_bufd.spice" in lines
+    assert f".include {netlist}" in lines
     assert f".include {REPO}/cells/hv_xor2_x1/hv_xor2_x1.spice" in lines
     assert ".param dis_swing=1.2" in lines
     assert "cell energy" not in lines and ".param dis_swing=3.3" not in lines
@@ -154,20 +155,20 @@ def test_deck_takes_the_swing_and_our_header(study, tt):
     (DECK.replace(".param dis_swing=3.3\n", ""), 0),
     (DECK.replace(".param dis_swing=3.3\n", ".param dis_swing=3.3\n.param dis_swing=2.5\n"), 2),
 ])
-def test_deck_without_one_swing_line_fails(study, tt, deck, found):
+def test_deck_without_one_swing_line_fails(study, tt, tmp_path, deck, found):
     with pytest.raises(study.StudyError, match=f"expected one '.param dis_swing=' line, found {found}"):
-        study.swing_deck(deck, "nokit.sp", tt, "/tmp/cell.spice", 1.2, PDK_ROOT)
+        study.swing_deck(deck, "nokit.sp", tt, tmp_path / "cell.spice", 1.2, PDK_ROOT)
 
 
-def test_deck_without_end_fails(study, tt):
+def test_deck_without_end_fails(study, tt, tmp_path):
     with pytest.raises(study.StudyError, match="no .end"):
-        study.swing_deck(DECK.replace(".end\n", ""), "nokit.sp", tt, "/tmp/cell.spice", 1.2, PDK_ROOT)
+        study.swing_deck(DECK.replace(".end\n", ""), "nokit.sp", tt, tmp_path / "cell.spice", 1.2, PDK_ROOT)
 
 
 @pytest.mark.parametrize("name", ALL_CELLS)
-def test_each_energy_deck_takes_a_swing(study, tt, name):
+def test_each_energy_deck_takes_a_swing(study, tt, tmp_path, name):
     deck = REPO / "benches" / f"energy_{name.removeprefix('cbspal_')}.sp"
-    text = study.swing_deck(deck.read_text(), deck, tt, "/tmp/cell.spice", 1.5, PDK_ROOT)
+    text = study.swing_deck(deck.read_text(), deck, tt, tmp_path / "cell.spice", 1.5, PDK_ROOT)
     assert text.count(".param dis_swing=1.5\n") == 1
 
 
@@ -436,12 +437,12 @@ def test_table_rows_of_a_failed_run_and_wrong_outputs(study):
 
 
 def test_markdown_lists_variants_choice_split_and_failures(study):
-    notes = {"variants": [("cbspal_bufd_drawn", "M6 as drawn", 2, 3.5207, "/tmp/cbspal_bufd.spice")],
+    notes = {"variants": [("cbspal_bufd_drawn", "M6 as drawn", 2, 3.5207, REPO / "build/extracted/cbspal_bufd.spice")],
              "choice": ["Library swing, M6 as drawn: 1.2 V, over cbspal_bufd at tt.", "", "No row fails at 3.3 V."],
              "split": []}
     text = study.markdown([], notes, ["cbspal_and2d_m6_0.30: devices of a chain differ"])
     lines = text.splitlines()
-    assert "| cbspal_bufd_drawn | M6 as drawn | 2 | 3.521 | /tmp/cbspal_bufd.spice |" in lines
+    assert "| cbspal_bufd_drawn | M6 as drawn | 2 | 3.521 | build/extracted/cbspal_bufd.spice |" in lines
     assert lines[lines.index("## Library swing") + 2:lines.index("## Library swing") + 4] == [
         "- Library swing, M6 as drawn: 1.2 V, over cbspal_bufd at tt.", "- No row fails at 3.3 V."]
     assert "No run at tt, 12.5 MHz and 3.3 or 1.2 V." in lines

@@ -214,18 +214,12 @@ def height(swing, corner):
 def swing_deck(text, source, corner, netlist, swing, pdk_root):
     """A cell's energy deck as the study runs it: our header in place of its title, DIS at `swing`,
     and the deck's own three frequencies."""
-    header = [
-        f"* {Path(source).stem} at {corner.name}, {corner.vdd} V, {corner.temp} C, DIS swing {swing:g} V",
-        *bench.models(corner, pdk_root),
-        f".param vdd={corner.vdd}",
-        f".include {Path(netlist).resolve()}",
-    ]
+    header = bench.bench_header(f"{Path(source).stem} at {corner.name}, {corner.vdd} V, {corner.temp} C, "
+                                f"DIS swing {swing:g} V", corner, netlist, pdk_root)
     body = []
     swings = 0
     for line in text.splitlines()[1:]:
-        include = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
-        if include and not Path(include[1]).is_absolute():
-            line = f".include {REPO / include[1]}"
+        line = bench.absolute_include(line, REPO)
         if SWING_LINE.match(line):
             line = f".param dis_swing={swing:g}"
             swings += 1
