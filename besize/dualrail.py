@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from . import template as T
-from .layout import LayoutError
+from .layout import FitError, LayoutError
 
 GAP = T.ACTIV_SPACE
 OUTPUT_GAP = 0.25  # a chain's output end to its neighbour, room for the output's via beside the strip
@@ -141,7 +141,7 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
     if discharged:
         x -= OUTPUT_GAP + cell.chain_length(discharged)
     if x < MARGIN - 1e-6:
-        raise LayoutError(f"{cell.name}: the nMOS row is {2 * (MARGIN - x):.3f} um wider than the cell")
+        raise FitError(f"{cell.name}: the nMOS row is {2 * (MARGIN - x):.3f} um wider than the cell")
 
     left.inner = inner
     if discharged:
@@ -150,7 +150,7 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
     left.chain = cell.chain(names, x, strips)
     left.columns = _columns(cell, names, left.chain)
     left.outer = place_outer(cell, left.output, node_f, left.chain.activ.x1 + OUTPUT_GAP, "left")
-    m3 = cell.place(name_m3, left.outer.activ.x1 + GAP, (node_f, "VSS", node_f))
+    m3 = cell.place(name_m3, left.outer.activ.x1 + GAP, cell.fingers(name_m3, node_f, "VSS", mirrored=True))
     right.outer = place_outer(cell, right.output, node_f, m3.activ.x1 + GAP, "right")
     names, strips, inner = network_chain(cell, right, node_f)
     right.inner = inner[::-1]
@@ -233,12 +233,12 @@ def footer_to_track(cell, m3):
 
 
 def place_latch(cell, centre, left, right, latch=("XM1", "XM2")):
-    """The latch pair, two fingers each either side of the island's tie at `centre`, in its island,
+    """The latch pair, mirror images either side of the island's tie at `centre`, in its island,
     with every PC1 strip and the tie on the PC1 track. Returns the two devices."""
     pull, push = latch
     length = cell.length(pull, gate="top")
-    m1 = cell.place(pull, centre - T.ISLAND_TIE_HALF - TIE_GAP - length, ("PC1", left, "PC1"), gate="top")
-    m2 = cell.place(push, centre + T.ISLAND_TIE_HALF + TIE_GAP, ("PC1", right, "PC1"), gate="top")
+    m1 = cell.place(pull, centre - T.ISLAND_TIE_HALF - TIE_GAP - length, cell.fingers(pull, "PC1", left), gate="top")
+    m2 = cell.place(push, centre + T.ISLAND_TIE_HALF + TIE_GAP, cell.fingers(push, "PC1", right)[::-1], gate="top")
     cell.tie("PC1", centre, T.level(T.TRACKS["PC1"]) + TIE_RAISE)
     cell.island([pull, push])
     for strip in m1.strip("PC1") + m2.strip("PC1"):
@@ -256,10 +256,12 @@ def latch_clearance(device, side):
 
 def jog_to_drain(cell, net, device, start):
     """An output's jog from `start` under its latch device into the drain. Returns the drain's x."""
-    drain = device.strip(net)[0]
-    cell.wire(net, (start, JOG), (drain.cx, JOG))
-    cell.rect(net, drain.cx - RISE_WIDTH / 2, JOG, drain.cx + RISE_WIDTH / 2, drain.y0 + 0.1)
-    return drain.cx
+    drains = device.strip(net)
+    far = max(drains, key=lambda strip: abs(strip.cx - start))
+    cell.wire(net, (start, JOG), (far.cx, JOG))
+    for drain in drains:
+        cell.rect(net, drain.cx - RISE_WIDTH / 2, JOG, drain.cx + RISE_WIDTH / 2, drain.y0 + 0.1)
+    return min(drains, key=lambda strip: abs(strip.cx - start)).cx
 
 
 def rise_to_drain(cell, net, device, side, start):

@@ -22,6 +22,10 @@ class LayoutError(ValueError):
     pass
 
 
+class FitError(LayoutError):
+    """The devices or wiring do not fit between the cell's sides."""
+
+
 def um(value):
     return int(round(value / DBU))
 
@@ -194,6 +198,15 @@ class CellLayout:
         spec = DeviceSpec(device.kind, device.finger_w, device.ng, gate)
         return self._put([name], spec, x, strips, [device.gate] * device.ng)
 
+    def fingers(self, name, outer, inner, mirrored=False):
+        """Strip nets of device `name` from its left side: `outer`, `inner`, `outer` and so on, one
+        more than its fingers. A `mirrored` device, one that sits on the cell's axis, takes an even
+        count, so that both its sides end on `outer`."""
+        count = self.schematic.device(name).ng
+        if mirrored and count % 2:
+            raise LayoutError(f"{self.name}: {name} has {count} fingers, and only an even count is its own mirror image")
+        return tuple(outer if index % 2 == 0 else inner for index in range(count + 1))
+
     def length(self, name, gate=None):
         """Activ length of device `name` as `place` draws it."""
         device = self.schematic.device(name)
@@ -266,7 +279,7 @@ class CellLayout:
                 continue
             extent = db.Region(view.cell.begin_shapes_rec(index)).bbox().moved(um(dx), um(dy))
             if not inside.contains(extent.p1) or not inside.contains(extent.p2):
-                raise LayoutError(f"{self.name}: {placed.name} lies outside the cell")
+                raise FitError(f"{self.name}: {placed.name} lies outside the cell")
         gap = T.ACTIV_SPACE - 1e-6  # exactly Act.b apart passes, whatever the rounding of the sum
         for other in {id(p): p for p in self.placed.values()}.values():
             if (placed.activ.x0 < other.activ.x1 + gap and other.activ.x0 < placed.activ.x1 + gap
@@ -293,7 +306,7 @@ class CellLayout:
         region = Rect(min(p.x0 for p in parts) - margin, min(p.y0 for p in parts) - margin,
                       max(p.x1 for p in parts) + margin, max(p.y1 for p in parts) + margin)
         if region.x0 < T.ISLAND_SIDE - 1e-6 or region.x1 > self.width - T.ISLAND_SIDE + 1e-6:
-            raise LayoutError(f"{self.name}: the latch island spans {region.x0:.3f} to {region.x1:.3f} um, "
+            raise FitError(f"{self.name}: the latch island spans {region.x0:.3f} to {region.x1:.3f} um, "
                               f"closer than {T.ISLAND_SIDE} um to a side")
         if region.y1 > T.ISLAND_TOP + 1e-6 or region.y0 < T.NWELL_BOTTOM - 1e-6:
             raise LayoutError(f"{self.name}: the latch island spans {region.y0:.3f} to {region.y1:.3f} um in height, "
@@ -349,7 +362,7 @@ class CellLayout:
             raise LayoutError(f"{self.name}: pin {net} on level {row} lies under a clock track")
         x, y = T.pin_x(column), T.level(row)
         if not 0 < x < self.width or not 0 < y < T.HEIGHT:
-            raise LayoutError(f"{self.name}: pin {net} lies outside the cell")
+            raise FitError(f"{self.name}: pin {net} lies outside the cell")
         land = T.VIA1_LANDING
         narrow = T.VIA1_SIZE / 2 + T.VIA1_SIDE
         dx, dy = {None: (land, land), "x": (land, narrow), "y": (narrow, land)}[along]
@@ -403,7 +416,7 @@ class CellLayout:
             if extent.empty():
                 continue
             if not inside.contains(extent.p1) or not inside.contains(extent.p2):
-                raise LayoutError(f"{self.name}: layer {info.layer}/{info.datatype} reaches "
+                raise FitError(f"{self.name}: layer {info.layer}/{info.datatype} reaches "
                                   f"{extent.left * DBU:.3f} to {extent.right * DBU:.3f} um, past a side of 0 to {self.width} um")
         for layer, name in ((T.THICKGATEOX, "ThickGateOx"), (T.METAL1, "the rails"), (T.NWELL, "the VNW well")):
             extent = db.Region(self.top.shapes(self.layer(layer))).bbox()
@@ -443,12 +456,27 @@ def load_recipe(cell_dir):
     return module
 
 
-def build(cell, cells_dir="cells", out_dir="build/gds", device_dir="build/devices"):
+def draw(cell, cells_dir="cells", device_dir="build/devices"):
+    """A cell drawn by its recipe and checked. A recipe gives its site count, or a range of counts
+    of which the fewest that holds the drawing is taken."""
     cell_dir = Path(cells_dir) / cell
     if not cell_dir.is_dir():
         raise LayoutError(f"unknown cell {cell}")
     recipe = load_recipe(cell_dir)
     schematic = read(cell_dir / f"{cell}.spice", cell)
-    layout = CellLayout(cell, recipe.SITES, recipe.KIND, schematic, Path(device_dir))
-    recipe.draw(layout)
-    return layout.write(Path(out_dir) / f"{cell}.gds")
+    counts = recipe.SITES if isinstance(recipe.SITES, range) else [recipe.SITES]
+    missed = None
+    for sites in counts:
+        layout = CellLayout(cell, sites, recipe.KIND, schematic, Path(device_dir))
+        try:
+            recipe.draw(layout)
+            layout.check()
+        except FitError as error:
+            missed = error
+            continue
+        return layout
+    raise FitError(f"{cell}: fits in none of {counts[0]} to {counts[-1]} sites ({missed})")
+
+
+def build(cell, cells_dir="cells", out_dir="build/gds", device_dir="build/devices"):
+    return draw(cell, cells_dir, device_dir).write(Path(out_dir) / f"{cell}.gds")

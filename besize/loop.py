@@ -199,9 +199,10 @@ class Limits:
     delay: float  # ns at 125 MHz, from the delay row
     e_ratio: float = None  # a constraint only when given
     e_ratio_row: float = None  # the specification's row, for the report
+    fwd_v: float = None  # V, both forward biases, a constraint only when given
 
     @classmethod
-    def load(cls, cell, ned_ratio, e_ratio=None, path=cellrun.LIMITS):
+    def load(cls, cell, ned_ratio, e_ratio=None, path=cellrun.LIMITS, fwd_v=None):
         try:
             rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
         except (OSError, tomllib.TOMLDecodeError) as error:
@@ -213,7 +214,7 @@ class Limits:
         if missing:
             raise cellrun.CellError(f"{path}: no max in the row {missing[0]}")
         return cls(ned_ratio, rows[f"{short}_delay_125m"]["max"], e_ratio,
-                   max(rows[f"{short}_e_ratio_{tag}"]["max"] for tag in TAGS))
+                   max(rows[f"{short}_e_ratio_{tag}"]["max"] for tag in TAGS), fwd_v)
 
     def rows(self, corners):
         """(corner, figure, limit) of every row the loop must meet."""
@@ -221,6 +222,9 @@ class Limits:
         found += [(corner, "delay_ns_125m", self.delay) for corner in corners]
         if self.e_ratio is not None:
             found += [(corner, f"e_ratio_{tag}", self.e_ratio) for corner in corners for tag in TAGS]
+        if self.fwd_v is not None:
+            found += [(corner, f"{name}_{tag}", self.fwd_v) for corner in corners for name in ("fwd_v", "nfwd_v")
+                      for tag in TAGS]
         return found
 
 
@@ -381,13 +385,48 @@ class Loop:
                  bounds=Bounds(lows, tops),
                  options={"rhobeg": RHOBEG, "tol": RHOEND, "maxiter": CALLS_PER_EVALUATION * max(self.budget, 1)})
 
-    def run(self, finger_counts):
+    def run(self, finger_counts, drawn=None):
+        """COBYLA on each set of finger counts in turn. With the drawn area of each set, `drawn`, an
+        area run passes over a set drawn larger than its best feasible step, which no width can
+        make smaller."""
         for fingers in finger_counts:
+            found = best(self.cache.steps, self.objective)
+            if (self.objective == "area" and drawn and found
+                    and drawn[fingers] > found.drawn_area + 1e-6):
+                self.out(f"finger counts {fingers} passed over: {drawn[fingers]:g} um2 drawn against "
+                         f"{found.drawn_area:g} um2 feasible")
+                continue
             try:
                 self.optimise(fingers)
             except BudgetSpent:
                 break
         return best(self.cache.steps, self.objective)
+
+
+# FINGER COUNTS
+
+def screen(design, counts, root=RUN_DIR, out=print):
+    """Draw each set of finger counts at its start widths. Returns the sets the recipe draws, least
+    drawn area first, with {set: drawn area} and {set: the recipe's reason} of the others."""
+    drawn, refused = {}, {}
+    for fingers in counts:
+        sizing = design.start(fingers)
+        folder = Path(root) / design.cell / "fingers" / "_".join(str(count) for count in fingers)
+        shutil.rmtree(folder, ignore_errors=True)
+        (folder / "cells" / design.cell).mkdir(parents=True)
+        shutil.copy(CELLS_DIR / design.cell / "layout.py", folder / "cells" / design.cell / "layout.py")
+        write_text(folder / "cells" / design.cell / f"{design.cell}.spice", design.netlist(sizing))
+        try:
+            build(design.cell, cells_dir=folder / "cells", out_dir=folder / "gds",
+                  device_dir=Path("build/run") / design.cell / "devices")
+        except LayoutError as error:
+            refused[fingers] = str(error).removeprefix(f"{design.cell}: ")
+            continue
+        drawn[fingers] = cellrun.area(design.cell, folder / "gds")
+    order = sorted(drawn, key=lambda fingers: (drawn[fingers], sum(fingers), fingers))
+    out(f"finger counts: {len(order)} of {len(counts)} drawn" +
+        (f", least area {order[0]} at {drawn[order[0]]:g} um2" if order else ""))
+    return order, drawn, refused
 
 
 # FLOW STEP
@@ -398,7 +437,7 @@ class FlowStep:
     def __init__(self, design, corners, jobs=None, pdk_root=None, run_root=RUN_DIR):
         self.design = design
         self.corners = tuple(corners)
-        self.jobs = jobs or len(self.corners)
+        self.jobs = jobs or len(self.corners) * len(PERIODS)
         self.pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
         self.table = cellrun.corners()
         self.deck = cellrun.bench_deck(design.cell)
@@ -436,13 +475,13 @@ class FlowStep:
         # EXTRACTION
         netlist = self.extract(run_dir, gds_dir, schematic)
 
-        # BENCH
+        # BENCH, one ngspice session per corner and frequency
+        runs = [(corner, period) for corner in self.corners for period in PERIODS]
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            benches = dict(zip(self.corners, pool.map(lambda name: self.bench(name, netlist, run_dir),
-                                                      self.corners)))
+            benches = list(pool.map(lambda run: self.bench(*run, netlist, run_dir), runs))
         wrong = []
-        for corner, (figures, errors) in benches.items():
-            step.figures[corner] = figures
+        for (corner, period), (figures, errors) in zip(runs, benches):
+            step.figures.setdefault(corner, {}).update(figures)
             wrong += [f"{tag} at {corner}" for tag in errors]
         if wrong:
             step.failure = f"wrong output at {', '.join(wrong)}"
@@ -468,16 +507,15 @@ class FlowStep:
                                     f"{(result.stdout + result.stderr).strip()[-400:]}")
         return netlist
 
-    def bench(self, corner_name, netlist, run_dir):
+    def bench(self, corner_name, period, netlist, run_dir):
         corner = self.table[corner_name]
-        text = cellrun.assemble(self.deck, corner, netlist, PERIODS, CLOAD, self.pdk_root)
-        log = cellrun.ngspice(text, run_dir / corner_name, self.deck.name, self.pdk_root)
+        text = cellrun.assemble(self.deck, corner, netlist, period, CLOAD, self.pdk_root)
+        log = cellrun.ngspice(text, run_dir / corner_name / energy.label(period), self.deck.name, self.pdk_root)
         wrong = {}
         try:
             bench = energy.read(log)
-            ran = sorted(bench.periods)
-            if len(ran) != len(PERIODS) or any(abs(a - b) > 1e-5 * b for a, b in zip(ran, sorted(PERIODS))):
-                raise energy.BenchError(f"ran the periods {bench.periods}, not {list(PERIODS)}")
+            if len(bench.periods) != 1 or abs(bench.periods[0] - period) > 1e-5 * period:
+                raise energy.BenchError(f"ran the periods {bench.periods}, not {period:g}")
             figures = energy.all_figures(bench, wrong)
         except energy.BenchError as error:
             raise cellrun.CellError(f"{self.deck.name} at {corner_name}: {error} (see {log})") from error
@@ -517,9 +555,17 @@ def report(loop, chosen, settings):
               f"{'drawn area' if loop.objective == 'area' else f'mean E at {ENERGY_TAG} and {ENERGY_CORNER}'} "
               f"at {', '.join(loop.corners)}, with a NED ratio of at most {limits.ned_ratio:g}, a delay of at most "
               f"{limits.delay:g} ns at 125 MHz and {e_text}. It took {len(steps)} of a budget of "
-              f"{loop.budget} evaluations, on {settings['counts']} set{'' if settings['counts'] == 1 else 's'} of finger counts.", ""]
-    lines += ["The widths are per finger. The drawn area is the cell's boundary, which the recipe fixes by its "
-              "site count, so it can only differ between steps once a recipe computes its sites.", ""]
+              f"{loop.budget} evaluations.", ""]
+    drawn, refused = settings["drawn"], settings["refused"]
+    lines += ["The widths are per finger. A finger runs up the row, so the drawn area follows the finger counts "
+              "and not the widths. The loop drew every set of finger counts at its start widths first, and "
+              "ran COBYLA on the sets the recipe draws, least drawn area first, passing over any set drawn "
+              "larger than a feasible step already found.", "",
+              "| fingers (latch, pdn, footer, discharge) | drawn area um2 | recipe |", "| --- | --- | --- |"]
+    for fingers in sorted(set(drawn) | set(refused), key=lambda each: (each not in drawn, drawn.get(each, 0), each)):
+        area = number(drawn.get(fingers), 6)
+        lines.append(f"| {', '.join(map(str, fingers))} | {area} | {'draws' if fingers in drawn else refused[fingers]} |")
+    lines.append("")
     if chosen:
         lines += [f"Step {chosen.index} is the result and its widths are now in the schematic: "
                   f"{chosen.sizing.label()}.", ""]
@@ -612,6 +658,9 @@ def run(args, cells_dir=CELLS_DIR, doc_dir=DOC_DIR, out=None):
     known = cellrun.corners()
     if not corners or any(name not in known for name in corners):
         raise cellrun.UsageError(f"corners {args.corners!r} are not among {', '.join(known)}")
+    fwd_v = None if args.max_fwd_v is None else parse_number(args.max_fwd_v, "--max-fwd-v")
+    if fwd_v is not None and fwd_v <= 0:
+        raise cellrun.UsageError("--max-fwd-v must be above zero")
     if args.objective == "energy" and ENERGY_CORNER not in corners:
         raise cellrun.UsageError(f"--objective energy needs {ENERGY_CORNER} among the corners")
     if not (Path(cells_dir) / args.cell / "layout.py").is_file():
@@ -619,18 +668,19 @@ def run(args, cells_dir=CELLS_DIR, doc_dir=DOC_DIR, out=None):
     cellrun.bench_deck(args.cell)
 
     design = Design.load(args.cell, cells_dir)
-    limits = Limits.load(args.cell, ned_ratio, e_ratio)
+    limits = Limits.load(args.cell, ned_ratio, e_ratio, fwd_v=fwd_v)
     loop = Loop(design, flow_evaluator(design, corners, jobs), limits, args.objective, corners, budget, out=out)
 
-    # The recipes name every device's strips, so they draw only the committed finger counts
-    committed = tuple(design.committed()[variable][1] for variable in VARIABLES)
-    counts = [fingers for fingers in design.finger_counts() if fingers == committed]
-    chosen = loop.run(counts)
+    counts, drawn, refused = screen(design, design.finger_counts(), out=out)
+    if not counts:
+        raise cellrun.CellError(f"{args.cell}: the recipe draws none of the finger counts "
+                                f"({'; '.join(sorted(set(refused.values())))})")
+    chosen = loop.run(counts, drawn)
 
     write_text(RUN_DIR / args.cell / "steps.json", record(loop))
     if chosen:
         write_text(Path(cells_dir) / args.cell / f"{args.cell}.spice", design.netlist(chosen.sizing))
-    path = write_text(Path(doc_dir) / f"{args.cell}.md", report(loop, chosen, {"counts": len(counts)}))
+    path = write_text(Path(doc_dir) / f"{args.cell}.md", report(loop, chosen, {"drawn": drawn, "refused": refused}))
     if chosen:
         out(f"step {chosen.index} chosen: {chosen.sizing.label()}, {chosen.drawn_area:g} um2 drawn, "
             f"{chosen.gate_area:g} um2 of gate; wrote {path}")

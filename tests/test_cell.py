@@ -7,7 +7,7 @@ import pytest
 from besize import cell, cli
 from besize import template
 from besize.cell import CellError, Corner, UsageError
-from besize.layout import load_recipe
+from besize.layout import draw
 
 ROOT = Path(__file__).parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -134,7 +134,7 @@ def test_cell_run_writes_its_report(capsys):
     assert report["dis_v"] == pytest.approx(min(template.DIS_SWING, 3.3))
     assert report["figures"]["dis_v"] == report["dis_v"]
     assert report["figures"]["nfwd_v"] >= 0.0
-    assert report["area_um2"] == pytest.approx(load_recipe(Path("cells/cbspal_bufd")).SITES * 0.48 * 7.14)
+    assert report["area_um2"] == pytest.approx(draw("cbspal_bufd").width * 7.14)
     assert report["drc"] == {}
     assert len(report["transitions"]) == 8
     assert {tuple(row["current"]) for row in report["transitions"]} == {(0,), (1,)}

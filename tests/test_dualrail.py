@@ -5,7 +5,7 @@ import pytest
 
 from besize import template as T
 from besize.dualrail import Network, _pin_columns, discharge_of, footer, inner_discharge, inner_nodes, network_chain
-from besize.layout import CellLayout, LayoutError, load_recipe
+from besize.layout import CellLayout, LayoutError, draw
 from besize.netlist import read
 
 
@@ -31,11 +31,7 @@ def mirrored(region, centre):
 @pytest.fixture(scope="module")
 def xor2d(tmp_path_factory):
     directory = tmp_path_factory.mktemp("xor2d")
-    recipe = load_recipe(Path("cells/cbspal_xor2d"))
-    layout = CellLayout("cbspal_xor2d", recipe.SITES, recipe.KIND,
-                        read(Path("cells/cbspal_xor2d/cbspal_xor2d.spice")), directory / "devices")
-    recipe.draw(layout)
-    return layout
+    return draw("cbspal_xor2d", device_dir=directory / "devices")
 
 
 @pytest.mark.parametrize("first, second", [("A", "A_N"), ("B", "B_N"), ("Y", "Y_N")])

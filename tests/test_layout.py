@@ -1,8 +1,11 @@
+import re
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from besize import template as T
-from besize.layout import CellLayout, LayoutError, box
+from besize.layout import CellLayout, FitError, LayoutError, box, draw
 from besize.netlist import Subckt, read
 
 
@@ -379,3 +382,50 @@ def test_island_above_its_top_is_refused(latch):
     layout.place("XM2", 5.2, ("PC1", "Y_N", "PC1"), gate="top")
     with pytest.raises(LayoutError, match="in height"):
         layout.island(["XM1", "XM2"])
+
+
+# SITES FITTED TO THE DRAWING
+
+def recipe_copy(tmp_path, cell, sites, schematic=None):
+    folder = tmp_path / "cells" / cell
+    folder.mkdir(parents=True)
+    text = Path(f"cells/{cell}/layout.py").read_text()
+    (folder / "layout.py").write_text(re.sub(r"^SITES = .*$", f"SITES = {sites}", text, flags=re.M))
+    (folder / f"{cell}.spice").write_text(schematic or Path(f"cells/{cell}/{cell}.spice").read_text())
+    return tmp_path / "cells"
+
+
+def test_fewest_sites_that_hold_the_cell(tmp_path):
+    # cbspal_bufd's island needs 20 sites; at 18 it comes within 1.8 um of a side
+    cells = recipe_copy(tmp_path, "cbspal_bufd", "range(4, 81, 2)")
+    assert draw("cbspal_bufd", cells, tmp_path / "devices").sites == 20
+    cells = recipe_copy(tmp_path / "from20", "cbspal_bufd", "range(20, 81, 2)")
+    assert draw("cbspal_bufd", cells, tmp_path / "devices").sites == 20
+
+
+def test_no_site_count_that_holds_the_cell_fails(tmp_path):
+    cells = recipe_copy(tmp_path, "cbspal_bufd", "range(4, 19, 2)")
+    with pytest.raises(FitError, match=r"fits in none of 4 to 18 sites \(.*closer than 1.8 um to a side\)"):
+        draw("cbspal_bufd", cells, tmp_path / "devices")
+
+
+def test_a_fixed_count_is_drawn_as_given(tmp_path):
+    cells = recipe_copy(tmp_path, "cbspal_bufd", "22")
+    assert draw("cbspal_bufd", cells, tmp_path / "devices").sites == 22
+
+
+def test_an_error_other_than_fit_is_not_retried(tmp_path):
+    text = Path("cells/cbspal_bufd/cbspal_bufd.spice").read_text().replace("XM3 F PC3 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=2",
+                                                                          "XM3 F PC3 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=3")
+    cells = recipe_copy(tmp_path, "cbspal_bufd", "range(4, 81, 2)", text)
+    with pytest.raises(LayoutError, match="XM3 has 3 fingers, and only an even count is its own mirror image") as error:
+        draw("cbspal_bufd", cells, tmp_path / "devices")
+    assert not isinstance(error.value, FitError)
+
+
+@pytest.mark.parametrize("fingers, strips", [(1, ("F", "VSS")), (2, ("F", "VSS", "F")), (4, ("F", "VSS", "F", "VSS", "F"))])
+def test_strips_alternate_over_the_fingers(tmp_path, fingers, strips):
+    schematic = read(Path("cells/cbspal_bufd/cbspal_bufd.spice"), "cbspal_bufd")
+    schematic.devices["XM3"].ng = fingers
+    layout = CellLayout("cbspal_bufd", 20, "cbspal", schematic, tmp_path / "devices")
+    assert layout.fingers("XM3", "F", "VSS") == strips

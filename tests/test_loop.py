@@ -13,10 +13,11 @@ CELL = "cbspal_bufd"
 SITE_AREA = 0.48 * 7.14
 
 
-def figures(ned_ratio=0.05, delay=0.3, e_ratio=0.8, e_mean=40.0):
+def figures(ned_ratio=0.05, delay=0.3, e_ratio=0.8, e_mean=40.0, fwd_v=0.1, nfwd_v=0.1):
     values = {f"ned_ratio_{tag}": ned_ratio for tag in loop.TAGS}
     values.update({f"e_ratio_{tag}": e_ratio for tag in loop.TAGS})
-    values.update({f"fwd_v_{tag}": 0.1 for tag in loop.TAGS})
+    values.update({f"fwd_v_{tag}": fwd_v for tag in loop.TAGS})
+    values.update({f"nfwd_v_{tag}": nfwd_v for tag in loop.TAGS})
     values.update({"delay_ns_125m": delay, f"e_mean_fj_{loop.ENERGY_TAG}": e_mean})
     return values
 
@@ -66,8 +67,10 @@ def project(tmp_path, monkeypatch):
     return tmp_path
 
 
-def use_model(monkeypatch, factory):
+def use_model(monkeypatch, factory, drawn=None):
+    drawn = drawn or {(2, 1, 2, 1): 20 * SITE_AREA}
     monkeypatch.setattr(loop, "flow_evaluator", lambda design, corners, jobs: factory(design))
+    monkeypatch.setattr(loop, "screen", lambda design, counts, **options: (sorted(drawn, key=drawn.get), drawn, {}))
 
 
 def schematic():
@@ -227,6 +230,37 @@ def test_every_finger_count_is_tried_within_budget(design, limits):
     assert not run.spent
 
 
+def test_a_set_drawn_larger_than_a_feasible_step_is_passed_over(design, limits):
+    evaluate, calls = counting(design)  # every step feasible, 30 um2 drawn
+    run = loop.Loop(design, evaluate, limits, corners=("tt",), budget=200, out=lambda text: None)
+    run.run([(2, 1, 2, 1), (2, 1, 4, 1)], {(2, 1, 2, 1): 30.0, (2, 1, 4, 1): 30.001})
+    assert {sizing.fingers for sizing in calls} == {(2, 1, 2, 1)}
+
+
+def test_a_set_drawn_as_small_is_still_tried(design, limits):
+    evaluate, calls = counting(design)
+    run = loop.Loop(design, evaluate, limits, corners=("tt",), budget=200, out=lambda text: None)
+    run.run([(2, 1, 2, 1), (2, 1, 4, 1)], {(2, 1, 2, 1): 30.0, (2, 1, 4, 1): 30.0})
+    assert {sizing.fingers for sizing in calls} == {(2, 1, 2, 1), (2, 1, 4, 1)}
+
+
+def test_an_energy_run_tries_every_set(design, limits):
+    evaluate, calls = counting(design)
+    run = loop.Loop(design, evaluate, limits, objective="energy", corners=("tt",), budget=200, out=lambda text: None)
+    run.run([(2, 1, 2, 1), (2, 1, 4, 1)], {(2, 1, 2, 1): 30.0, (2, 1, 4, 1): 40.0})
+    assert {sizing.fingers for sizing in calls} == {(2, 1, 2, 1), (2, 1, 4, 1)}
+
+
+def test_screen_draws_the_recipe_and_orders_by_area(design, tmp_path):
+    order, drawn, refused = loop.screen(design, [(2, 1, 4, 1), (2, 1, 3, 1), (1, 1, 2, 1), (2, 1, 2, 1)],
+                                        root=tmp_path, out=lambda text: None)
+    assert order == [(2, 1, 2, 1), (2, 1, 4, 1)]
+    assert drawn[(2, 1, 2, 1)] == pytest.approx(20 * SITE_AREA)
+    assert drawn[(2, 1, 4, 1)] == pytest.approx(20 * SITE_AREA)
+    assert "XM3 has 3 fingers" in refused[(2, 1, 3, 1)]
+    assert "misses the gate bar" in refused[(1, 1, 2, 1)]
+
+
 def test_two_topologies_at_equal_widths_are_two_entries(design, limits):
     evaluate, calls = counting(design)
     other = loop.Design(design.cell, design.text, design.schematic, design.groups, design.kinds,
@@ -261,6 +295,8 @@ def test_corners_and_swing_are_part_of_the_key(design, limits):
     (["loop", CELL, "--objective", "energy", "--corners", "ss"], "besize: --objective energy needs tt among the corners"),
     (["loop", CELL, "--max-ned-ratio", "0"], "besize: --max-ned-ratio and --max-e-ratio must be above zero"),
     (["loop", CELL, "--jobs", "0"], "besize: --jobs 0 must be at least 1"),
+    (["loop", CELL, "--max-fwd-v", "0"], "besize: --max-fwd-v must be above zero"),
+    (["loop", CELL, "--max-fwd-v", "high"], "besize: --max-fwd-v 'high' is not a number"),
 ])
 def test_bad_argument_exits_2_with_one_line(argv, message, capsys, monkeypatch):
     monkeypatch.setattr(loop, "flow_evaluator", lambda *args: pytest.fail("a bad argument ran a step"))
@@ -301,6 +337,14 @@ def test_rows_just_at_and_just_past_their_limits(limits):
     assert judged(limits, delay=0.5).feasible
     assert not judged(limits, delay=0.5001).feasible
     assert "delay_ns_125m" in judged(limits, delay=0.5001).reason
+
+
+def test_forward_bias_binds_only_when_asked(limits):
+    assert judged(limits, fwd_v=0.9).feasible
+    bound = loop.Limits.load(CELL, 0.1, fwd_v=0.4)
+    assert judged(bound, fwd_v=0.4, nfwd_v=0.4).feasible
+    assert not judged(bound, fwd_v=0.4001, nfwd_v=0.1).feasible
+    assert "nfwd_v_125m 0.4001 > 0.4 at tt" in judged(bound, fwd_v=0.1, nfwd_v=0.4001).reason
 
 
 def test_energy_ratio_binds_only_when_asked(limits):

@@ -1,7 +1,7 @@
 from besize import dualrail
 
 KIND = "cbspal"
-SITES = 40
+SITES = range(4, 81, 2)  # the fewest that hold the drawing; rail pairs take an even count
 
 
 def draw(cell):

@@ -2,7 +2,7 @@ from besize import dualrail
 from besize import template as T
 
 KIND = "cbspal"
-SITES = 22
+SITES = range(4, 81, 2)  # the fewest that hold the drawing; rail pairs take an even count
 
 GAP = T.ACTIV_SPACE
 RISE = dualrail.RISE_WIDTH
@@ -15,7 +15,7 @@ def draw(cell):
 
     # NMOS ROW, mirrored about the footer, each PDN device outside its M6 so that its input can
     # rise clear of the latch
-    m3 = cell.place("XM3", centre - cell.length("XM3") / 2, ("F", "VSS", "F"))
+    m3 = cell.place("XM3", centre - cell.length("XM3") / 2, cell.fingers("XM3", "F", "VSS", mirrored=True))
     m6y = cell.place("XM6Y", m3.activ.x0 - GAP - cell.length("XM6Y"), ("Y", "VSS"))
     m6yn = cell.place("XM6YN", m3.activ.x1 + GAP, ("VSS", "Y_N"))
     n1 = cell.place("XN1", m6y.activ.x0 - dualrail.OUTPUT_GAP - cell.length("XN1"), ("F", "Y"))
@@ -25,7 +25,7 @@ def draw(cell):
     m1, m2 = dualrail.place_latch(cell, centre, "Y", "Y_N")
 
     # VSS
-    for strip in (m6y.right, m3.strip("VSS")[0], m6yn.left):
+    for strip in (m6y.right, *m3.strip("VSS"), m6yn.left):
         cell.rect("VSS", strip.x0, 0, strip.x1, strip.y1)
     dualrail.strap_strips(cell, "F", 2, [n1.left, *m3.strip("F"), n2.right])
 
