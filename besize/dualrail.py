@@ -9,6 +9,9 @@ MARGIN = 0.15  # Activ to the cell side, so that abutted cells keep Act.b
 TIE_GAP = 0.24  # latch Activ to the island's tie: pSD.c and pSD.d1, and M1.b from the gate bars to the output pins
 RISE_WIDTH = 0.2  # Metal1 of an output rising to the latch
 LANDING = T.VIA1_SIZE + 2 * T.VIA1_SIDE  # a gate rising to its track is as wide as the landing
+# A latch finger narrower than this ends at its top instead of starting at PMOS_BOTTOM, which keeps
+# its gate bar clear of the PC1 strips' vias to their track.
+LATCH_TOP = round(T.PMOS_BOTTOM + 0.7, 4)
 
 # Metal2 straps over the nMOS row
 LEVEL_INNER_SIDE = 2  # inner node between F and the output at the cell side, and F across the middle
@@ -237,11 +240,18 @@ def place_latch(cell, centre, left, right, latch=("XM1", "XM2")):
     with every PC1 strip and the tie on the PC1 track. Returns the two devices."""
     pull, push = latch
     length = cell.length(pull, gate="top")
-    m1 = cell.place(pull, centre - T.ISLAND_TIE_HALF - TIE_GAP - length, cell.fingers(pull, "PC1", left), gate="top")
-    m2 = cell.place(push, centre + T.ISLAND_TIE_HALF + TIE_GAP, cell.fingers(push, "PC1", right)[::-1], gate="top")
+    finger = cell.schematic.device(pull).finger_w
+    top = LATCH_TOP if T.PMOS_BOTTOM + finger < LATCH_TOP else None
+    m1 = cell.place(pull, centre - T.ISLAND_TIE_HALF - TIE_GAP - length, cell.fingers(pull, "PC1", left),
+                    gate="top", top=top)
+    m2 = cell.place(push, centre + T.ISLAND_TIE_HALF + TIE_GAP, cell.fingers(push, "PC1", right)[::-1],
+                    gate="top", top=top)
     cell.tie("PC1", centre, T.level(T.TRACKS["PC1"]) + TIE_RAISE)
     cell.island([pull, push])
     for strip in m1.strip("PC1") + m2.strip("PC1"):
+        if top is not None:
+            # Down to the row's pMOS edge, for the via's landing and M1.d
+            cell.rect("PC1", strip.x0, T.PMOS_BOTTOM, strip.x1, strip.y0 + 0.1)
         cell.track("PC1", strip.cx, along="y")
     cell.track("PC1", centre)
     return m1, m2

@@ -186,8 +186,9 @@ class CellLayout:
                 self.pins[net] = (width / 2, y)
 
     # DEVICES
-    def place(self, name, x, strips, gate=None):
-        """Place device `name` with its Activ's left edge at x, strips naming the nets left to right."""
+    def place(self, name, x, strips, gate=None, top=None):
+        """Place device `name` with its Activ's left edge at x, strips naming the nets left to right.
+        An nMOS Activ ends at NMOS_TOP and a pMOS Activ starts at PMOS_BOTTOM, or ends at `top`."""
         device = self.schematic.device(name)
         if len(strips) != device.ng + 1:
             raise LayoutError(f"{self.name}: {name} has {device.ng + 1} strips, the recipe names {len(strips)}")
@@ -196,7 +197,7 @@ class CellLayout:
             raise LayoutError(f"{self.name}: strips {strips} of {name} are not its drain and source {sorted(pair)}")
         gate = gate or ("top" if device.kind == "nmos" else "bottom")
         spec = DeviceSpec(device.kind, device.finger_w, device.ng, gate)
-        return self._put([name], spec, x, strips, [device.gate] * device.ng)
+        return self._put([name], spec, x, strips, [device.gate] * device.ng, top)
 
     def fingers(self, name, outer, inner, mirrored=False):
         """Strip nets of device `name` from its left side: `outer`, `inner`, `outer` and so on, one
@@ -235,12 +236,16 @@ class CellLayout:
         spec = DeviceSpec(devices[0].kind, devices[0].w, len(devices), gate, split=len(devices) > 1)
         return self._put(names, spec, x, strips, [d.gate for d in devices])
 
-    def _put(self, names, spec, x, strips, gate_nets):
+    def _put(self, names, spec, x, strips, gate_nets, top=None):
         for index, name in enumerate(names):
             if name in self.placed or name in names[:index]:
                 raise LayoutError(f"{self.name}: {name} is placed twice")
         view = self._view(spec)
         y = T.NMOS_TOP - view.activ.y1 + view.activ.y0 if spec.kind == "nmos" else T.PMOS_BOTTOM
+        if top is not None:
+            if top - (view.activ.y1 - view.activ.y0) < y - 1e-6:
+                raise LayoutError(f"{self.name}: {'/'.join(names)} ending at {top} um starts below {y} um")
+            y = round(top - view.activ.y1 + view.activ.y0, 4)
         dx = round(x - view.activ.x0, 4)
         dy = round(y - view.activ.y0, 4)
         placed = Placed("/".join(names), spec, view.activ.moved(dx, dy), [s.moved(dx, dy) for s in view.strips],

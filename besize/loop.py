@@ -68,7 +68,7 @@ def role(name):
         return "pdn"
     if name == "XM3":
         return "footer"
-    if name.startswith("XM6"):
+    if name.startswith(("XM6", "XM4")):  # an F clamp shares its diffusion with the output's M6
         return "discharge"
     return None
 

@@ -429,3 +429,20 @@ def test_strips_alternate_over_the_fingers(tmp_path, fingers, strips):
     schematic.devices["XM3"].ng = fingers
     layout = CellLayout("cbspal_bufd", 20, "cbspal", schematic, tmp_path / "devices")
     assert layout.fingers("XM3", "F", "VSS") == strips
+
+
+@pytest.mark.parametrize("finger, top", [(0.3, 3.56), (0.65, 3.56), (0.7, 3.56), (0.75, 3.61), (1.0, 3.86)])
+def test_a_narrow_latch_finger_ends_at_the_latch_top(tmp_path, finger, top):
+    text = Path("cells/cbspal_bufd/cbspal_bufd.spice").read_text().replace("w=2.0u l=0.4u ng=2", f"w={2 * finger:.2f}u l=0.4u ng=2")
+    cells = recipe_copy(tmp_path, "cbspal_bufd", "range(4, 81, 2)", text)
+    layout = draw("cbspal_bufd", cells, tmp_path / "devices")
+    for name in ("XM1", "XM2"):
+        activ = layout.placed[name].activ
+        assert activ.y1 == pytest.approx(top)
+        assert activ.y1 - activ.y0 == pytest.approx(finger)
+
+
+def test_a_pmos_that_would_start_below_its_row_is_refused(latch):
+    layout = latch()
+    with pytest.raises(LayoutError, match="starts below 2.86 um"):
+        layout.place("XM1", 2.5, ("PC1", "Y", "PC1"), gate="top", top=3.5)
