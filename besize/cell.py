@@ -209,7 +209,12 @@ def run_drc(gds, top, run_dir, pdk_root):
     except subprocess.TimeoutExpired as error:
         raise CellError(f"run_drc.py ran past {DRC_MINUTES} minutes on {gds}") from error
     # run_drc.py exits non-zero on violations too, so the report decides
-    reports = sorted(results.glob("*_full.lyrdb"))
+    return drc_counts(results, log)
+
+
+def drc_counts(results, log):
+    """{rule: count} from the one report of run_drc.py in `results`."""
+    reports = sorted(Path(results).glob("*_full.lyrdb"))
     if len(reports) != 1:
         raise CellError(f"run_drc.py left no report in {results}, see {log}")
     database = rdb.ReportDatabase()

@@ -243,6 +243,7 @@ class Step:
     feasible: bool = False
     reason: str = ""
     violation: float = math.inf
+    recalled: bool = False  # read back from the folder of an earlier run
 
     def figure(self, corner, name):
         return self.figures.get(corner, {}).get(name)
@@ -332,6 +333,10 @@ class Loop:
         design = self.design
         return (design.cell, design.topology, design.dis_swing, self.corners, sizing.fingers, sizing.widths)
 
+    def recalled(self, sizing):
+        recall = getattr(self.evaluate, "recall", None)
+        return recall(sizing) if recall else None
+
     def snapped(self, widths, fingers):
         return Sizing(tuple(snap(float(width), self.design.high(variable))
                             for variable, width in zip(VARIABLES, widths)), tuple(fingers))
@@ -344,15 +349,18 @@ class Loop:
             self.spent = True
             raise BudgetSpent()
 
-        began = time.monotonic()
-        step = self.evaluate(sizing)
-        step.seconds = round(time.monotonic() - began, 1)
+        step = self.recalled(sizing)
+        if step is None:
+            began = time.monotonic()
+            step = self.evaluate(sizing)
+            step.seconds = round(time.monotonic() - began, 1)
         step.index = len(self.cache) + 1
         judge(step, self.limits, self.corners)
         self.cache.entries[key] = step
         self.cache.steps.append(step)
         verdict = "feasible" if step.feasible else f"infeasible ({step.reason})"
-        self.out(f"step {step.index}/{self.budget}  {sizing.label()}  {verdict}")
+        again = ", read back from its folder" if step.recalled else ""
+        self.out(f"step {step.index}/{self.budget}  {sizing.label()}  {verdict}{again}")
         return step
 
     def cost(self, step):
@@ -511,15 +519,51 @@ class FlowStep:
         corner = self.table[corner_name]
         text = cellrun.assemble(self.deck, corner, netlist, period, CLOAD, self.pdk_root)
         log = cellrun.ngspice(text, run_dir / corner_name / energy.label(period), self.deck.name, self.pdk_root)
+        return self.read_bench(corner_name, period, log)
+
+    def read_bench(self, corner_name, period, log):
         wrong = {}
         try:
             bench = energy.read(log)
             if len(bench.periods) != 1 or abs(bench.periods[0] - period) > 1e-5 * period:
                 raise energy.BenchError(f"ran the periods {bench.periods}, not {period:g}")
+            if abs(bench.dis_swing - min(self.design.dis_swing, bench.vdd)) > 1e-6:
+                raise energy.BenchError(f"DIS pulsed to {bench.dis_swing:g} V, not {self.design.dis_swing:g} V")
             figures = energy.all_figures(bench, wrong)
         except energy.BenchError as error:
             raise cellrun.CellError(f"{self.deck.name} at {corner_name}: {error} (see {log})") from error
         return figures, wrong
+
+    def recall(self, sizing):
+        """The step that an earlier run left whole in this sizing's folder, or None. The folder must
+        hold this schematic byte for byte, the DRC report and, where DRC is clean, a bench log of
+        every corner and frequency that reads back without error. A step that was not drawn is
+        run again, which costs only the drawing."""
+        design, cell = self.design, self.design.cell
+        run_dir = self.folder(sizing)
+        schematic = run_dir / "cells" / cell / f"{cell}.spice"
+        gds_dir = run_dir / "gds"
+        try:
+            if schematic.read_text() != design.netlist(sizing) or not (gds_dir / f"{cell}.gds").is_file():
+                return None
+            step = Step(sizing, design.gate_area(sizing), cellrun.area(cell, gds_dir), recalled=True)
+            step.drc = cellrun.drc_counts(run_dir / "drc", run_dir / "drc.log")
+            if step.drc:
+                return step
+            wrong = []
+            for corner in self.corners:
+                for period in PERIODS:
+                    log = run_dir / corner / energy.label(period) / "run.log"
+                    figures, errors = self.read_bench(corner, period, log)
+                    step.figures.setdefault(corner, {}).update(figures)
+                    wrong += [f"{tag} at {corner}" for tag in errors]
+            files = [path.stat().st_mtime for path in run_dir.rglob("*") if path.is_file()]
+            step.seconds = round(max(files) - schematic.stat().st_mtime, 1)
+        except (OSError, cellrun.CellError):
+            return None
+        if wrong:
+            step.failure = f"wrong output at {', '.join(wrong)}"
+        return step
 
 
 # REPORT

@@ -1,6 +1,7 @@
 """Split every fat pair net of a routed DEF into its two rails, and write the DEF of the real nets."""
 
 import argparse
+import dataclasses
 import itertools
 import re
 import sys
@@ -392,6 +393,7 @@ class Plan:
     end: int  # the same along the last run
     kept: frozenset  # turns where the rails keep their sides
     crossed: int = None  # the end joint whose via stack crosses the rails, if any
+    stagger: int = 1  # which rail's cut comes first along a via between runs of one direction
 
 
 def sides_of(joints, plan):
@@ -417,7 +419,7 @@ def corner(runs, joints, sides, plan, index, rail):
     if joint.kind == "back":
         return add(joint.point, (sides[index - 1][rail] * HALF, before.normal)), CUT_END
     if joint.kind == "straight":
-        shift = 1 if rail == 0 else -1
+        shift = plan.stagger * (1 if rail == 0 else -1)
         return add(joint.point, (sides[index][rail] * HALF, after.normal), (shift * HALF, after.direction)), CUT_END
     point = add(joint.point, (sides[index - 1][rail] * HALF, before.normal),
                 (sides[index][rail] * HALF, after.normal))
@@ -520,6 +522,7 @@ class Outcome:
     bends: int
     pins: list  # BlockPin of each rail, when a block pin ends the route
     crossed: str = ""  # the cell pin whose via stack crosses the rails
+    staggered: bool = False  # cuts of a via between runs of one direction taken in the other order
 
 
 def split_route(route, terminals, block_pins):
@@ -565,6 +568,10 @@ def split_route(route, terminals, block_pins):
               if landing and len(joints[index].layers) > 2]
     plans += [Plan(start, end, frozenset(), index) for index in stacks
               for start, end in itertools.product((1, -1), repeat=2)]
+    # The other stagger, for a via close behind a turn, where the first puts one rail's cut against
+    # the other rail's corner
+    if any(joint.kind == "straight" for joint in joints):
+        plans += [dataclasses.replace(plan, stagger=-1) for plan in plans]
     best, problems = None, []
     for plan in plans:
         rails, first_cuts, last_cuts = build(runs, joints, plan)
@@ -584,7 +591,7 @@ def split_route(route, terminals, block_pins):
             rail.net = net
         # A crossing is taken only where no other plan lands, so that a route that lands without one keeps
         # the rails its pair balance was measured on
-        score = (plan.crossed is not None, len(plan.kept), abs(rails[0].length - rails[1].length),
+        score = (plan.stagger != 1, plan.crossed is not None, len(plan.kept), abs(rails[0].length - rails[1].length),
                  abs(plan.start) + abs(plan.end), -plan.start, -plan.end, plan.crossed or 0)
         if best is not None and score >= best[0]:
             continue
@@ -616,7 +623,7 @@ def split_route(route, terminals, block_pins):
     if plan.crossed is not None:
         landing = start_landing if plan.crossed == 0 else end_landing
         crossed = f"{landing.instance} {landing.pin}"
-    return Outcome(pair, rails, len(turns), len(plan.kept), bends, pins, crossed)
+    return Outcome(pair, rails, len(turns), len(plan.kept), bends, pins, crossed, plan.stagger != 1)
 
 
 # CHECK
@@ -778,13 +785,15 @@ def split(def_text, netlist_text, lef_text):
 
 def report(outcomes):
     lines = ["pair rails (true / complement), um: length true, complement, difference; "
-             "turns swapped of turns; bends on one layer; the pin whose via stack crosses the rails, if any"]
+             "turns swapped of turns; bends on one layer; the pin whose via stack crosses the rails, if any; "
+             "cuts staggered the other way, if so"]
     for outcome in sorted(outcomes, key=lambda outcome: outcome.pair):
         true, complement = outcome.rails
         lines.append(f"{outcome.pair[0]} / {outcome.pair[1]}: {true.length / UNITS:.2f}, "
                      f"{complement.length / UNITS:.2f}, {(true.length - complement.length) / UNITS:+.2f}; "
                      f"{outcome.turns - outcome.kept} of {outcome.turns}; {outcome.bends}"
-                     + (f"; crossed in the via stack at {outcome.crossed}" if outcome.crossed else ""))
+                     + (f"; crossed in the via stack at {outcome.crossed}" if outcome.crossed else "")
+                     + ("; cuts staggered the other way" if outcome.staggered else ""))
     return "\n".join(lines)
 
 

@@ -390,3 +390,11 @@ def test_schematic_without_a_footer_fails(tmp_path):
                                                             if not line.startswith("XM3")) + "\n")
     with pytest.raises(cellrun.CellError, match="no footer device"):
         loop.Design.load(CELL, tmp_path)
+
+
+def test_f_clamps_take_the_width_of_the_m6_beside_them():
+    design = loop.Design.load("cbspal_and2d")
+    assert sorted(design.groups["discharge"]) == ["XM4Y", "XM4YN", "XM6N1", "XM6N2", "XM6N3", "XM6N4", "XM6Y", "XM6YN"]
+    text = design.netlist(loop.Sizing((1.0, 1.0, 0.5, 0.45), (2, 1, 2, 1)))
+    assert "XM4Y F Y VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1" in text
+    assert "XM6N3 N3 DIS VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1" in text

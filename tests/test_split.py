@@ -117,6 +117,16 @@ def test_rails_that_would_land_crossed_with_no_turn_cross_in_the_via_stack(cases
         assert (y + box[1], y + box[3]) == (9030 - 355, 9030 + 355)
 
 
+def test_via_close_behind_a_turn_takes_its_cuts_in_the_other_order(cases):
+    # From the routed addround4: a 0.42 um wrong-way jog on Metal3 and then Via3, where the first
+    # order puts one rail's cut within 0.21 um of the other rail's corner
+    out, outcomes = run(cases, "split_stagger.def")
+    pair = next(outcome for outcome in outcomes if outcome.pair == ("q", "q_N"))
+    assert pair.staggered and not pair.crossed
+    assert set(routed(out)) >= {"q", "q_N"}
+    assert not any(outcome.staggered for outcome in run(cases, "split_east.def")[1])
+
+
 def test_rails_that_land_otherwise_keep_their_via_stack(cases):
     assert not any(outcome.crossed for outcome in run(cases, "split_east.def")[1])
 
