@@ -594,12 +594,17 @@ def report(loop, chosen, settings):
     lines = [f"# {design.cell} sizing loop", ""]
     e_text = (f"an energy ratio of at most {limits.e_ratio:g}" if limits.e_ratio is not None
               else "the energy ratio recorded but not constrained")
-    lines += [f"This run of {datetime.date.today().isoformat()} on commit {commit()} sized {design.cell} "
+    lines += [f"This run of {datetime.date.today().isoformat()} on commit {settings['commit']} sized {design.cell} "
               f"({design.topology}, DIS at {design.dis_swing:g} V) for the least "
               f"{'drawn area' if loop.objective == 'area' else f'mean E at {ENERGY_TAG} and {ENERGY_CORNER}'} "
               f"at {', '.join(loop.corners)}, with a NED ratio of at most {limits.ned_ratio:g}, a delay of at most "
               f"{limits.delay:g} ns at 125 MHz and {e_text}. It took {len(steps)} of a budget of "
               f"{loop.budget} evaluations.", ""]
+    again = sum(step.recalled for step in steps)
+    if again:
+        lines += [f"{again} of its steps were read back from the folders that an earlier run of the same "
+                  "schematic, swing and corners left whole under build/run/loop, and are marked so in the table. "
+                  "Their seconds are those of the earlier run.", ""]
     drawn, refused = settings["drawn"], settings["refused"]
     lines += ["The widths are per finger. A finger runs up the row, so the drawn area follows the finger counts "
               "and not the widths. The loop drew every set of finger counts at its start widths first, and "
@@ -626,6 +631,7 @@ def report(loop, chosen, settings):
                                                    ", ".join(f"{rule} {count}" for rule, count in step.drc.items()))
         sizes = " | ".join(f"{width:.2f} x {count}" for width, count in zip(step.sizing.widths, step.sizing.fingers))
         verdict = "yes" if step.feasible else f"no, {step.reason}"
+        verdict += ", read back" if step.recalled else ""
         lines.append(f"| {step.index} | {sizes} | {number(step.drawn_area, 6)} | {step.gate_area:.3f} | {drc} | "
                      f"{step.seconds:g} | {verdict} |")
     lines.append("")
@@ -715,6 +721,7 @@ def run(args, cells_dir=CELLS_DIR, doc_dir=DOC_DIR, out=None):
     limits = Limits.load(args.cell, ned_ratio, e_ratio, fwd_v=fwd_v)
     loop = Loop(design, flow_evaluator(design, corners, jobs), limits, args.objective, corners, budget, out=out)
 
+    version = commit()
     counts, drawn, refused = screen(design, design.finger_counts(), out=out)
     if not counts:
         raise cellrun.CellError(f"{args.cell}: the recipe draws none of the finger counts "
@@ -724,7 +731,7 @@ def run(args, cells_dir=CELLS_DIR, doc_dir=DOC_DIR, out=None):
     write_text(RUN_DIR / args.cell / "steps.json", record(loop))
     if chosen:
         write_text(Path(cells_dir) / args.cell / f"{args.cell}.spice", design.netlist(chosen.sizing))
-    path = write_text(Path(doc_dir) / f"{args.cell}.md", report(loop, chosen, {"drawn": drawn, "refused": refused}))
+    path = write_text(Path(doc_dir) / f"{args.cell}.md", report(loop, chosen, {"drawn": drawn, "refused": refused, "commit": version}))
     if chosen:
         out(f"step {chosen.index} chosen: {chosen.sizing.label()}, {chosen.drawn_area:g} um2 drawn, "
             f"{chosen.gate_area:g} um2 of gate; wrote {path}")

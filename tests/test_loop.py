@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from besize import cell as cellrun
-from besize import loop
+from besize import energy, loop
 from besize.cli import main
 
 CELL = "cbspal_bufd"
@@ -398,3 +398,97 @@ def test_f_clamps_take_the_width_of_the_m6_beside_them():
     text = design.netlist(loop.Sizing((1.0, 1.0, 0.5, 0.45), (2, 1, 2, 1)))
     assert "XM4Y F Y VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1" in text
     assert "XM6N3 N3 DIS VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1" in text
+
+
+# READ BACK FROM A FOLDER
+
+CASES = Path(__file__).parent / "cases" / "loop"
+RESULT = loop.Sizing((0.4, 0.3, 0.3, 0.3), (2, 1, 2, 1))  # bufd_step.spice, whose logs are in tests/cases/loop
+
+
+def drc_report(path, violations=()):
+    import klayout.rdb as rdb
+    database = rdb.ReportDatabase("drc")
+    top = database.create_cell("cbspal_bufd_row")
+    for rule in ("M1.b", "Act.b"):
+        category = database.create_category(rule)
+        for _ in range(violations.count(rule)):
+            database.create_item(top.rdb_id(), category.rdb_id())
+    path.parent.mkdir(parents=True, exist_ok=True)
+    database.save(str(path))
+
+
+@pytest.fixture
+def folder(tmp_path):
+    """A step folder as a run leaves it, with the bench lines of the run that chose these widths."""
+    (tmp_path / "cells" / CELL).mkdir(parents=True)
+    shutil.copy(CASES / "bufd_step.spice", tmp_path / "cells" / CELL / f"{CELL}.spice")
+    design = loop.Design.load(CELL, tmp_path / "cells")
+    flow = loop.FlowStep(design, ("tt", "ss"), run_root=tmp_path / "run")
+    run_dir = flow.folder(RESULT)
+    (run_dir / "cells" / CELL).mkdir(parents=True)
+    (run_dir / "cells" / CELL / f"{CELL}.spice").write_text(design.netlist(RESULT))
+    shutil.copy(Path("cells") / CELL / "layout.py", run_dir / "cells" / CELL / "layout.py")
+    loop.build(CELL, cells_dir=run_dir / "cells", out_dir=run_dir / "gds", device_dir=tmp_path / "devices")
+    drc_report(run_dir / "drc" / "row_full.lyrdb")
+    for corner in ("tt", "ss"):
+        for tag in loop.TAGS:
+            (run_dir / corner / tag).mkdir(parents=True)
+            shutil.copy(CASES / f"bufd_{corner}_{tag}.txt", run_dir / corner / tag / "run.log")
+    return flow, run_dir
+
+
+def test_a_whole_folder_reads_back_as_its_step(folder):
+    flow, run_dir = folder
+    step = flow.recall(RESULT)
+    assert step.recalled and step.drc == {} and not step.failure
+    assert step.drawn_area == pytest.approx(20 * SITE_AREA)
+    for corner in ("tt", "ss"):
+        for tag in loop.TAGS:
+            bench = energy.parse((CASES / f"bufd_{corner}_{tag}.txt").read_text())
+            assert step.figure(corner, f"ned_ratio_{tag}") == energy.figures(bench, bench.periods[0])[f"ned_ratio_{tag}"]
+    assert step.figure("ss", "delay_ns_125m") == pytest.approx(0.473, abs=5e-4)
+
+
+def test_a_folder_of_other_widths_is_not_read_back(folder):
+    flow, run_dir = folder
+    other = loop.Sizing((0.45, 0.3, 0.3, 0.3), (2, 1, 2, 1))
+    shutil.copytree(run_dir, flow.folder(other))
+    assert flow.recall(other) is None
+
+
+@pytest.mark.parametrize("spoil", ["missing", "cut", "swing"])
+def test_a_spoilt_log_is_run_again(folder, spoil):
+    flow, run_dir = folder
+    log = run_dir / "ss" / "125m" / "run.log"
+    lines = log.read_text().splitlines(keepends=True)
+    if spoil == "missing":
+        log.unlink()
+    elif spoil == "cut":
+        log.write_text("".join(lines[:30]))
+    else:
+        log.write_text("".join(lines).replace(" dis 1.2 ", " dis 1.5 "))
+    assert flow.recall(RESULT) is None
+
+
+def test_drc_that_was_not_clean_reads_back_without_figures(folder):
+    flow, run_dir = folder
+    drc_report(run_dir / "drc" / "row_full.lyrdb", ["M1.b", "M1.b"])
+    step = flow.recall(RESULT)
+    assert step.drc == {"M1.b": 2} and step.figures == {}
+
+
+def test_a_folder_without_its_drc_report_is_run_again(folder):
+    flow, run_dir = folder
+    (run_dir / "drc" / "row_full.lyrdb").unlink()
+    assert flow.recall(RESULT) is None
+
+
+def test_a_step_read_back_costs_budget_but_no_run(design, limits):
+    evaluate, calls = counting(design)
+    evaluate.recall = lambda sizing: loop.Step(sizing, 1.0, 30.0, {"tt": figures()}, drc={}, recalled=True)
+    run = loop.Loop(design, evaluate, limits, corners=("tt",), budget=1, out=lambda text: None)
+    assert run.step(sized(design, (1.0, 1.0, 0.5, 0.3))).recalled
+    assert calls == [] and len(run.cache) == 1
+    with pytest.raises(loop.BudgetSpent):
+        run.step(sized(design, (0.9, 1.0, 0.5, 0.3)))
