@@ -374,24 +374,36 @@ class Loop:
         return max(seen, default=0.0)
 
     def optimise(self, fingers):
+        """COBYLA from the start of this set of finger counts, then again from the best feasible step
+        with half the first step each time, down to the width grid. A run can end at its start
+        where every first step of its simplex misses a row, and a shorter step from there may hold."""
         start = self.design.start(fingers)
+        self.step(start)
+        rhobeg = RHOBEG
+        while rhobeg >= RHOEND - 1e-9:
+            self.descend(start, fingers, rhobeg)
+            found = best([step for step in self.cache.steps if step.sizing.fingers == fingers], self.objective)
+            if found is None:
+                return
+            start, rhobeg = found.sizing, rhobeg / 2
+
+    def descend(self, start, fingers, rhobeg):
         highs = [floor_to_grid(self.design.high(variable)) for variable in VARIABLES]
         # COBYLA's first simplex steps each width up by rhobeg, past its bounds. A width within rhobeg
         # of its top is optimised with its sign turned, so that the step goes inward and is not clipped
         # back onto the start.
-        signs = [1.0 if width + RHOBEG <= high + 1e-9 else -1.0 for width, high in zip(start.widths, highs)]
+        signs = [1.0 if width + rhobeg <= high + 1e-9 else -1.0 for width, high in zip(start.widths, highs)]
         lows = [min(sign * WIDTH_MIN, sign * high) for sign, high in zip(signs, highs)]
         tops = [max(sign * WIDTH_MIN, sign * high) for sign, high in zip(signs, highs)]
 
         def sizing(y):
             return self.snapped([sign * value for sign, value in zip(signs, y)], fingers)
 
-        self.step(start)
         minimize(lambda y: self.cost(self.step(sizing(y))), [sign * width for sign, width in zip(signs, start.widths)],
                  method="COBYLA",
                  constraints=[{"type": "ineq", "fun": lambda y: margins(self.step(sizing(y)), self.limits, self.corners)}],
                  bounds=Bounds(lows, tops),
-                 options={"rhobeg": RHOBEG, "tol": RHOEND, "maxiter": CALLS_PER_EVALUATION * max(self.budget, 1)})
+                 options={"rhobeg": rhobeg, "tol": RHOEND, "maxiter": CALLS_PER_EVALUATION * max(self.budget, 1)})
 
     def run(self, finger_counts, drawn=None):
         """COBYLA on each set of finger counts in turn. With the drawn area of each set, `drawn`, an

@@ -492,3 +492,37 @@ def test_a_step_read_back_costs_budget_but_no_run(design, limits):
     assert calls == [] and len(run.cache) == 1
     with pytest.raises(loop.BudgetSpent):
         run.step(sized(design, (0.9, 1.0, 0.5, 0.3)))
+
+
+# RESTARTS
+
+def delay_model(design):
+    """Only a latch of 0.70 um or more meets the delay row, and no other width matters to it."""
+    def evaluate(sizing):
+        latch = sizing.widths[loop.VARIABLES.index("latch")]
+        delay = 0.5 * 0.7 / latch
+        return loop.Step(sizing, design.gate_area(sizing), 30.0, {"tt": figures(delay=delay)}, drc={})
+    return evaluate
+
+
+def test_restarts_halve_the_step_from_the_best_feasible(design, limits, monkeypatch):
+    run = loop.Loop(design, delay_model(design), limits, corners=("tt",), budget=200, out=lambda text: None)
+    starts = []
+    descend = run.descend
+    monkeypatch.setattr(run, "descend", lambda start, fingers, rhobeg: starts.append((start, rhobeg)) or
+                        descend(start, fingers, rhobeg))
+    chosen = run.run([(2, 1, 2, 1)])
+    assert [rhobeg for _, rhobeg in starts] == [0.5, 0.25, 0.125, 0.0625]
+    assert starts[0][0] == design.start((2, 1, 2, 1))
+    assert chosen.gate_area < design.gate_area(design.start((2, 1, 2, 1)))
+    assert 0.7 - 1e-9 <= chosen.sizing.widths[0]
+
+
+def test_no_restart_without_a_feasible_step(design, limits, monkeypatch):
+    run = loop.Loop(design, hopeless_model(design), limits, corners=("tt",), budget=200, out=lambda text: None)
+    rhobegs = []
+    descend = run.descend
+    monkeypatch.setattr(run, "descend", lambda start, fingers, rhobeg: rhobegs.append(rhobeg) or
+                        descend(start, fingers, rhobeg))
+    assert run.run([(2, 1, 2, 1)]) is None
+    assert rhobegs == [0.5]
