@@ -312,7 +312,7 @@ class CellLayout:
                       max(p.x1 for p in parts) + margin, max(p.y1 for p in parts) + margin)
         if region.x0 < T.ISLAND_SIDE - 1e-6 or region.x1 > self.width - T.ISLAND_SIDE + 1e-6:
             raise FitError(f"{self.name}: the latch island spans {region.x0:.3f} to {region.x1:.3f} um, "
-                              f"closer than {T.ISLAND_SIDE} um to a side")
+                           f"closer than {T.ISLAND_SIDE} um to a side")
         if region.y1 > T.ISLAND_TOP + 1e-6 or region.y0 < T.NWELL_BOTTOM - 1e-6:
             raise LayoutError(f"{self.name}: the latch island spans {region.y0:.3f} to {region.y1:.3f} um in height, "
                               f"outside {T.NWELL_BOTTOM} to {T.ISLAND_TOP} um")
@@ -422,7 +422,7 @@ class CellLayout:
                 continue
             if not inside.contains(extent.p1) or not inside.contains(extent.p2):
                 raise FitError(f"{self.name}: layer {info.layer}/{info.datatype} reaches "
-                                  f"{extent.left * DBU:.3f} to {extent.right * DBU:.3f} um, past a side of 0 to {self.width} um")
+                               f"{extent.left * DBU:.3f} to {extent.right * DBU:.3f} um, past a side of 0 to {self.width} um")
         for layer, name in ((T.THICKGATEOX, "ThickGateOx"), (T.METAL1, "the rails"), (T.NWELL, "the VNW well")):
             extent = db.Region(self.top.shapes(self.layer(layer))).bbox()
             if extent.empty() or extent.left != 0 or extent.right != um(self.width):

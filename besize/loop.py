@@ -548,9 +548,9 @@ class FlowStep:
 
     def recall(self, sizing):
         """The step that an earlier run left whole in this sizing's folder, or None. The folder must
-        hold this schematic byte for byte, the DRC report and, where DRC is clean, a bench log of
-        every corner and frequency that reads back without error. A step that was not drawn is
-        run again, which costs only the drawing."""
+        hold this schematic byte for byte, the DRC report and, where DRC is clean, the deck that this
+        run would write and its log for every corner and frequency, read back without error. A step
+        that was not drawn is run again, which costs only the drawing."""
         design, cell = self.design, self.design.cell
         run_dir = self.folder(sizing)
         schematic = run_dir / "cells" / cell / f"{cell}.spice"
@@ -565,8 +565,12 @@ class FlowStep:
             wrong = []
             for corner in self.corners:
                 for period in PERIODS:
-                    log = run_dir / corner / energy.label(period) / "run.log"
-                    figures, errors = self.read_bench(corner, period, log)
+                    folder = run_dir / corner / energy.label(period)
+                    deck = cellrun.assemble(self.deck, self.table[corner], run_dir / "extracted" / f"{cell}.spice",
+                                            period, CLOAD, self.pdk_root)
+                    if (folder / "run.sp").read_text() != deck:
+                        return None
+                    figures, errors = self.read_bench(corner, period, folder / "run.log")
                     step.figures.setdefault(corner, {}).update(figures)
                     wrong += [f"{tag} at {corner}" for tag in errors]
             files = [path.stat().st_mtime for path in run_dir.rglob("*") if path.is_file()]

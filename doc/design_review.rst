@@ -34,7 +34,7 @@ First review
      - Drawn area is a step function of the widths, so COBYLA sees equal areas and returns its start.
      - Serious
      - An outer enumeration of finger counts, COBYLA on total gate area inside it, distinct evaluations counted, least drawn area chosen.
-     - Not built. ``project:study:loop``.
+     - tests/test_loop.py runs the loop on a step-shaped area model, which must end below its start. The recipes take the fewest sites that hold the drawing, the loop draws every set of finger counts first and runs COBYLA on the drawable sets, least area first. Its runs on the three cells are in doc/loop.
    * - R5 CPA on uninformative samples
      - Identical traces give NaN correlations, and leakage-only samples can score 1.0 for key 0000.
      - Serious
@@ -139,7 +139,7 @@ R11 to R15 come from the reading of the plan as changed for S1 to S4, and R16 to
      - On the extracted cbspal_bufd the power clocks alone cost 0.30 to 0.39 of the static XOR2 at tt up to 12.5 MHz and 0.75 at 125 MHz (1.04 at ss), and DIS at VDD adds 0.74 to 0.77. No width meets 0.5, so a loop constrained by it has no result.
      - Serious
      - The loop is constrained by the NED ratio and delay rows, records the energy ratio at every step, and exits 1 with the step of least violation when nothing is feasible.
-     - Not built. A loop test on a model with no feasible step, and the loop's runs. Held by ``project:review:loop_no_feasible`` and ``project:study:loop``.
+     - tests/test_loop.py has a model with no feasible step, which must exit 1 with the schematic unchanged. The loop's runs on the three cells record the energy ratio of every step (doc/loop) and are constrained by it only with ``--max-e-ratio``.
    * - R13 Input window
      - The high rail stops following PC1 near \|Vtp\|, about 1.2 V, so a bench 30 % short of a T/8 hold finds no failure. The first rule also forbade a previous stage still rising 0.5 ns into T2, though the latch turns on only 0.73 ns into T2.
      - Serious
@@ -279,4 +279,4 @@ R30 and R31 come from the review of the third round of landings, which ran the p
      - The cache by widths alone, a budget that only pays for starting points, a floor at one frequency, no variant acting on the forward bias, and an eased gate for the second batch.
      - Serious
      - The cache keyed by cell, topology, DIS swing, corners and widths, a screen before COBYLA, the largest energy ratio over every row as the energy objective, --max-fwd-v and a late DIS in the screen, and the users' gate kept.
-     - Not built. ``project:study:loop``.
+     - Partly built. The cache key holds the cell, topology, DIS swing, corners, finger counts and widths, with a test of two topologies at equal widths (tests/test_loop.py), and ``--max-fwd-v`` constrains both forward biases. The topology screen, the late DIS and the energy objective over every row are not built, ``project:study:loop_topology``.

@@ -415,8 +415,9 @@ def test_a_fixed_count_is_drawn_as_given(tmp_path):
 
 
 def test_an_error_other_than_fit_is_not_retried(tmp_path):
-    text = Path("cells/cbspal_bufd/cbspal_bufd.spice").read_text().replace("XM3 F PC3 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=2",
-                                                                          "XM3 F PC3 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=3")
+    text = re.sub(r"^(XM3 F PC3 VSS VSS sg13_hv_nmos) w=\S+ l=0.45u ng=2", r"\1 w=1.5u l=0.45u ng=3",
+                  Path("cells/cbspal_bufd/cbspal_bufd.spice").read_text(), flags=re.M)
+    assert "ng=3" in text
     cells = recipe_copy(tmp_path, "cbspal_bufd", "range(4, 81, 2)", text)
     with pytest.raises(LayoutError, match="XM3 has 3 fingers, and only an even count is its own mirror image") as error:
         draw("cbspal_bufd", cells, tmp_path / "devices")
@@ -433,7 +434,8 @@ def test_strips_alternate_over_the_fingers(tmp_path, fingers, strips):
 
 @pytest.mark.parametrize("finger, top", [(0.3, 3.56), (0.65, 3.56), (0.7, 3.56), (0.75, 3.61), (1.0, 3.86)])
 def test_a_narrow_latch_finger_ends_at_the_latch_top(tmp_path, finger, top):
-    text = Path("cells/cbspal_bufd/cbspal_bufd.spice").read_text().replace("w=2.0u l=0.4u ng=2", f"w={2 * finger:.2f}u l=0.4u ng=2")
+    text = re.sub(r"w=\S+ l=0.4u ng=2", f"w={2 * finger:.2f}u l=0.4u ng=2",
+                  Path("cells/cbspal_bufd/cbspal_bufd.spice").read_text())
     cells = recipe_copy(tmp_path, "cbspal_bufd", "range(4, 81, 2)", text)
     layout = draw("cbspal_bufd", cells, tmp_path / "devices")
     for name in ("XM1", "XM2"):

@@ -11,6 +11,7 @@ from besize.cli import main
 
 CELL = "cbspal_bufd"
 SITE_AREA = 0.48 * 7.14
+START = Path(__file__).parent / "cases" / "loop"  # cbspal_bufd as first drawn, so that the cases keep their start
 
 
 def figures(ned_ratio=0.05, delay=0.3, e_ratio=0.8, e_mean=40.0, fwd_v=0.1, nfwd_v=0.1):
@@ -48,7 +49,7 @@ def hopeless_model(design):
 
 @pytest.fixture
 def design():
-    return loop.Design.load(CELL)
+    return loop.Design.load(CELL, START)
 
 
 @pytest.fixture
@@ -60,6 +61,7 @@ def limits():
 def project(tmp_path, monkeypatch):
     """A copy of what the loop reads, so the schematic it rewrites is the copy's."""
     shutil.copytree(Path("cells") / CELL, tmp_path / "cells" / CELL)
+    shutil.copy(START / CELL / f"{CELL}.spice", tmp_path / "cells" / CELL)
     for path in (cellrun.LIMITS, Path("benches") / "energy_bufd.sp"):
         (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(path, tmp_path / path)
@@ -385,7 +387,7 @@ def test_garbled_limits_fail(tmp_path):
 
 def test_schematic_without_a_footer_fails(tmp_path):
     (tmp_path / CELL).mkdir()
-    text = (Path("cells") / CELL / f"{CELL}.spice").read_text()
+    text = (START / CELL / f"{CELL}.spice").read_text()
     (tmp_path / CELL / f"{CELL}.spice").write_text("\n".join(line for line in text.splitlines()
                                                             if not line.startswith("XM3")) + "\n")
     with pytest.raises(cellrun.CellError, match="no footer device"):
@@ -432,9 +434,12 @@ def folder(tmp_path):
     loop.build(CELL, cells_dir=run_dir / "cells", out_dir=run_dir / "gds", device_dir=tmp_path / "devices")
     drc_report(run_dir / "drc" / "row_full.lyrdb")
     for corner in ("tt", "ss"):
-        for tag in loop.TAGS:
+        for period, tag in zip(loop.PERIODS, loop.TAGS):
             (run_dir / corner / tag).mkdir(parents=True)
             shutil.copy(CASES / f"bufd_{corner}_{tag}.txt", run_dir / corner / tag / "run.log")
+            deck = cellrun.assemble(flow.deck, flow.table[corner], run_dir / "extracted" / f"{CELL}.spice", period,
+                                    loop.CLOAD, flow.pdk_root)
+            (run_dir / corner / tag / "run.sp").write_text(deck)
     return flow, run_dir
 
 
@@ -455,6 +460,13 @@ def test_a_folder_of_other_widths_is_not_read_back(folder):
     other = loop.Sizing((0.45, 0.3, 0.3, 0.3), (2, 1, 2, 1))
     shutil.copytree(run_dir, flow.folder(other))
     assert flow.recall(other) is None
+
+
+def test_a_folder_run_with_another_deck_is_run_again(folder):
+    flow, run_dir = folder
+    deck = run_dir / "tt" / "12m5" / "run.sp"
+    deck.write_text(deck.read_text().replace(".param cload=1e-14", ".param cload=1.1e-14"))
+    assert flow.recall(RESULT) is None
 
 
 @pytest.mark.parametrize("spoil", ["missing", "cut", "swing"])

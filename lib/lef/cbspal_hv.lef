@@ -295,7 +295,7 @@ MACRO cbspal_bufd
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN cbspal_bufd 0 0 ;
-  SIZE 10.56 BY 7.14 ;
+  SIZE 9.6 BY 7.14 ;
   SYMMETRY X Y ;
   SITE cbspal_site ;
   PIN A
@@ -303,7 +303,7 @@ MACRO cbspal_bufd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.855 5.78 8.56 5.98 ;
+        RECT 5.375 5.78 8.08 5.98 ;
     END
   END A
   PIN A_N
@@ -311,7 +311,7 @@ MACRO cbspal_bufd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2 5.78 4.705 5.98 ;
+        RECT 1.52 5.78 4.225 5.98 ;
     END
   END A_N
   PIN Y
@@ -319,8 +319,8 @@ MACRO cbspal_bufd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.59 4.1 5.185 4.3 ;
-        RECT 5.855 4.52 6.625 4.72 ;
+        RECT 2.11 4.1 4.705 4.3 ;
+        RECT 5.375 4.52 6.145 4.72 ;
     END
   END Y
   PIN Y_N
@@ -328,9 +328,9 @@ MACRO cbspal_bufd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.935 4.52 5.42 4.72 ;
-        RECT 5.42 4.055 5.62 4.72 ;
-        RECT 5.62 4.1 7.97 4.3 ;
+        RECT 3.455 4.52 4.94 4.72 ;
+        RECT 4.94 4.055 5.14 4.72 ;
+        RECT 5.14 4.1 7.49 4.3 ;
     END
   END Y_N
   PIN PC1
@@ -338,7 +338,7 @@ MACRO cbspal_bufd
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0 3.26 10.56 3.46 ;
+        RECT 0 3.26 9.6 3.46 ;
     END
   END PC1
   PIN PC3
@@ -346,7 +346,7 @@ MACRO cbspal_bufd
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.84 10.56 3.04 ;
+        RECT 0 2.84 9.6 3.04 ;
     END
   END PC3
   PIN DIS
@@ -354,7 +354,7 @@ MACRO cbspal_bufd
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2 10.56 2.2 ;
+        RECT 0 2 9.6 2.2 ;
     END
   END DIS
   PIN VNW
@@ -363,7 +363,7 @@ MACRO cbspal_bufd
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 6.92 10.56 7.36 ;
+        RECT 0 6.92 9.6 7.36 ;
     END
   END VNW
   PIN VSS
@@ -372,88 +372,88 @@ MACRO cbspal_bufd
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 10.56 0.22 ;
-        RECT 3.81 0.22 4.07 1.55 ;
-        RECT 5.15 0.22 5.41 1.55 ;
-        RECT 6.49 0.22 6.75 1.55 ;
+        RECT 0 -0.22 9.6 0.22 ;
+        RECT 3.33 0.22 3.59 1.55 ;
+        RECT 4.67 0.22 4.93 1.55 ;
+        RECT 6.01 0.22 6.27 1.55 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.585 0.735 1.875 0.945 ;
-      RECT 1.6 0.69 1.86 0.735 ;
-      RECT 1.6 0.945 1.86 1.55 ;
-      RECT 1.94 1.76 2.045 1.92 ;
-      RECT 2 5.775 2.29 5.985 ;
-      RECT 2.045 1.74 2.245 5.775 ;
-      RECT 2.245 1.76 2.35 1.92 ;
-      RECT 2.43 0.69 2.69 1.39 ;
-      RECT 2.43 1.39 3.24 1.55 ;
-      RECT 2.59 4.095 2.88 4.305 ;
-      RECT 2.63 2.58 3.83 2.68 ;
-      RECT 2.63 2.68 2.84 4.095 ;
-      RECT 2.635 2.48 3.83 2.58 ;
-      RECT 2.735 1.55 2.935 2.48 ;
-      RECT 3.02 2.93 3.28 3.79 ;
-      RECT 3.15 4 4.71 4.16 ;
-      RECT 3.32 1.76 3.73 1.92 ;
-      RECT 3.42 1.735 3.63 1.76 ;
-      RECT 3.42 1.92 3.63 2.245 ;
-      RECT 3.8 2.93 4.06 3.79 ;
-      RECT 3.83 2.48 4.03 2.93 ;
-      RECT 3.935 4.515 4.225 4.725 ;
-      RECT 3.975 4.16 4.185 4.515 ;
-      RECT 4.305 0.735 4.595 0.945 ;
-      RECT 4.32 0.695 4.58 0.735 ;
-      RECT 4.32 0.945 4.58 1.55 ;
-      RECT 4.415 5.775 4.705 5.78 ;
-      RECT 4.415 5.78 4.895 5.98 ;
-      RECT 4.415 5.98 4.705 5.985 ;
-      RECT 4.45 1.76 5.175 1.92 ;
-      RECT 4.58 2.93 4.84 3.79 ;
+      RECT 1.105 0.735 1.395 0.945 ;
+      RECT 1.12 0.69 1.38 0.735 ;
+      RECT 1.12 0.945 1.38 1.55 ;
+      RECT 1.46 1.76 1.565 1.92 ;
+      RECT 1.52 5.775 1.81 5.985 ;
+      RECT 1.565 1.74 1.765 5.775 ;
+      RECT 1.765 1.76 1.87 1.92 ;
+      RECT 1.95 0.69 2.21 1.39 ;
+      RECT 1.95 1.39 2.76 1.55 ;
+      RECT 2.11 4.095 2.4 4.305 ;
+      RECT 2.15 2.58 3.35 2.68 ;
+      RECT 2.15 2.68 2.36 4.095 ;
+      RECT 2.155 2.48 3.35 2.58 ;
+      RECT 2.255 1.55 2.455 2.48 ;
+      RECT 2.54 2.93 2.8 3.79 ;
+      RECT 2.67 4 4.23 4.16 ;
+      RECT 2.84 1.76 3.25 1.92 ;
+      RECT 2.94 1.735 3.15 1.76 ;
+      RECT 2.94 1.92 3.15 2.245 ;
+      RECT 3.32 2.93 3.58 3.79 ;
+      RECT 3.35 2.48 3.55 2.93 ;
+      RECT 3.455 4.515 3.745 4.725 ;
+      RECT 3.495 4.16 3.705 4.515 ;
+      RECT 3.825 0.735 4.115 0.945 ;
+      RECT 3.84 0.695 4.1 0.735 ;
+      RECT 3.84 0.945 4.1 1.55 ;
+      RECT 3.935 5.775 4.225 5.78 ;
+      RECT 3.935 5.78 4.415 5.98 ;
+      RECT 3.935 5.98 4.225 5.985 ;
+      RECT 3.97 1.76 4.695 1.92 ;
+      RECT 4.1 2.93 4.36 3.79 ;
+      RECT 4.415 4.025 4.705 4.345 ;
+      RECT 4.415 5.735 4.705 6.025 ;
+      RECT 4.48 4.345 4.64 4.54 ;
+      RECT 4.48 4.54 5.375 4.7 ;
+      RECT 4.65 3.23 4.95 3.55 ;
+      RECT 4.655 2.835 4.945 3.045 ;
+      RECT 4.695 1.735 4.905 2.835 ;
       RECT 4.895 4.025 5.185 4.345 ;
-      RECT 4.895 5.735 5.185 6.025 ;
-      RECT 4.96 4.345 5.12 4.54 ;
-      RECT 4.96 4.54 5.855 4.7 ;
-      RECT 5.13 3.23 5.43 3.55 ;
-      RECT 5.135 2.835 5.425 3.045 ;
-      RECT 5.175 1.735 5.385 2.835 ;
-      RECT 5.375 4.025 5.665 4.345 ;
-      RECT 5.375 5.735 5.665 5.78 ;
-      RECT 5.375 5.78 5.855 5.98 ;
-      RECT 5.375 5.98 5.665 6.025 ;
-      RECT 5.385 1.76 6.11 1.92 ;
-      RECT 5.72 2.93 5.98 3.79 ;
-      RECT 5.85 4 7.41 4.16 ;
+      RECT 4.895 5.735 5.185 5.78 ;
+      RECT 4.895 5.78 5.375 5.98 ;
+      RECT 4.895 5.98 5.185 6.025 ;
+      RECT 4.905 1.76 5.63 1.92 ;
+      RECT 5.24 2.93 5.5 3.79 ;
+      RECT 5.37 4 6.93 4.16 ;
+      RECT 5.375 4.515 5.665 4.725 ;
+      RECT 5.375 5.775 5.665 5.985 ;
+      RECT 5.485 0.735 5.775 0.945 ;
+      RECT 5.5 0.695 5.76 0.735 ;
+      RECT 5.5 0.945 5.76 1.55 ;
       RECT 5.855 4.515 6.145 4.725 ;
-      RECT 5.855 5.775 6.145 5.985 ;
-      RECT 5.965 0.735 6.255 0.945 ;
-      RECT 5.98 0.695 6.24 0.735 ;
-      RECT 5.98 0.945 6.24 1.55 ;
-      RECT 6.335 4.515 6.625 4.725 ;
-      RECT 6.375 4.16 6.585 4.515 ;
-      RECT 6.5 2.93 6.76 3.79 ;
-      RECT 6.53 2.48 7.925 2.58 ;
-      RECT 6.53 2.58 7.93 2.68 ;
-      RECT 6.53 2.68 6.73 2.93 ;
-      RECT 6.83 1.76 7.24 1.92 ;
-      RECT 6.93 1.735 7.14 1.76 ;
-      RECT 6.93 1.92 7.14 2.245 ;
-      RECT 7.28 2.93 7.54 3.79 ;
-      RECT 7.32 1.39 8.13 1.55 ;
-      RECT 7.625 1.55 7.825 2.48 ;
-      RECT 7.68 4.095 7.97 4.305 ;
-      RECT 7.72 2.68 7.93 4.095 ;
-      RECT 7.87 0.69 8.13 1.39 ;
-      RECT 8.21 1.76 8.315 1.92 ;
-      RECT 8.27 5.775 8.56 5.985 ;
-      RECT 8.315 1.74 8.515 5.775 ;
-      RECT 8.515 1.76 8.62 1.92 ;
-      RECT 8.685 0.735 8.975 0.945 ;
-      RECT 8.7 0.69 8.96 0.735 ;
-      RECT 8.7 0.945 8.96 1.55 ;
+      RECT 5.895 4.16 6.105 4.515 ;
+      RECT 6.02 2.93 6.28 3.79 ;
+      RECT 6.05 2.48 7.445 2.58 ;
+      RECT 6.05 2.58 7.45 2.68 ;
+      RECT 6.05 2.68 6.25 2.93 ;
+      RECT 6.35 1.76 6.76 1.92 ;
+      RECT 6.45 1.735 6.66 1.76 ;
+      RECT 6.45 1.92 6.66 2.245 ;
+      RECT 6.8 2.93 7.06 3.79 ;
+      RECT 6.84 1.39 7.65 1.55 ;
+      RECT 7.145 1.55 7.345 2.48 ;
+      RECT 7.2 4.095 7.49 4.305 ;
+      RECT 7.24 2.68 7.45 4.095 ;
+      RECT 7.39 0.69 7.65 1.39 ;
+      RECT 7.73 1.76 7.835 1.92 ;
+      RECT 7.79 5.775 8.08 5.985 ;
+      RECT 7.835 1.74 8.035 5.775 ;
+      RECT 8.035 1.76 8.14 1.92 ;
+      RECT 8.205 0.735 8.495 0.945 ;
+      RECT 8.22 0.69 8.48 0.735 ;
+      RECT 8.22 0.945 8.48 1.55 ;
     LAYER Metal2 ;
-      RECT 1.585 0.74 8.975 0.94 ;
+      RECT 1.105 0.74 8.495 0.94 ;
   END
 END cbspal_bufd
 

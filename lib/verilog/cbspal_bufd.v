@@ -26,9 +26,9 @@ module cbspal_bufd (Y, Y_N, A, A_N, PC1, PC3, DIS);
   end
 
   specify
-    (posedge PC1 => (Y +: A)) = (0.1006, 0.1006);
+    (posedge PC1 => (Y +: A)) = (0.1001, 0.1001);
     (negedge PC1 => (Y +: 1'b0)) = (0.0518, 0.0518);
-    (posedge PC1 => (Y_N +: A)) = (0.1006, 0.1006);
+    (posedge PC1 => (Y_N +: A)) = (0.1003, 0.1003);
     (negedge PC1 => (Y_N +: 1'b0)) = (0.0518, 0.0518);
     $setup(A, posedge PC1, 0.3281);
     $hold(negedge PC1, A, 0.1562);

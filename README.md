@@ -31,7 +31,7 @@ The flow needs these tools on PATH, as they are on the project's machines: Magic
 | `make lib` | draws every cell into build/gds, then `besize lib --corners tt,ss` extracts and characterises them and writes build/lib, build/verilog and build/lef, then `make block` places, routes and streams addround4 into build/block |
 | `make check` | runs the unit tests, extracts the CBSPAL cells and runs `besize symcheck` and `besize pairs` on each, runs `besize setuphold --corners tt,ss`, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
 
-`besize draw [CELL ...]` and `besize lib [CELL ...] [--corners tt,ss] [--jobs N]` are the steps behind `make lib`, and `besize lef [CELL ...]` writes the LEF alone. `besize lib` characterises on the netlists of `signoff extract`, with one ngspice run per core, and writes the Liberty file of each corner, one Verilog model per cell and the LEF ("Liberty and Verilog views" in doc/). `besize setuphold` runs each CBSPAL cell at its Liberty setup and hold and 30 % short of them, and exits 1 unless each case works at the value and is disturbed short of it, or is listed in signoff/pending. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks and that its devices match (rule 4: M1 and M2 alike, every PDN device alike, one M6 on each output, an M6 on every inner node or on none, all M6 alike), on its schematic and on the netlist that `signoff extract` writes, and exits 1 when any rule fails. `besize pairs CELL [--netlist PATH]` sums the C lines of the extracted netlist (build/extracted/CELL.spice) from each rail of the pairs A, A_N, B, B_N and Y, Y_N to VSS, VNW, PC1, PC3 and DIS, counting a floating well as VNW, prints the load of DIS by neighbour, and exits 1 when a netlist has no capacitance on DIS or when the differences to VNW, PC1 and PC3 summed over the pairs exceed 0.02 fF or one pair's difference to VSS or DIS exceeds 0.1 fF. `besize cell CELL [--corner tt] [--pc 12.5MHz] [--load 10f]` draws a CBSPAL cell, runs the kit's run_drc.py on it between two taps, extracts it and runs its energy bench at one frequency, then prints the energy of every transition with NED, NSD, delay and area and writes build/cell/CELL/report.json. The benches themselves (benches/energy_*.sp) run under `signoff run`, which judges the specification's rows at tt and ss. After a signoff run, `build/venv/bin/python benches/energy_report.py build/signoff/cbspal --name "..."` rewrites the table and plot of "Energy, balance and delay of the CBSPAL cells". `besize loop CELL [--objective area|energy] [--max-ned-ratio 0.1] [--max-e-ratio R] [--corners tt,ss] [--budget 40] [--jobs N]` sizes the latch, PDN, footer and M6 finger widths of a CBSPAL cell with COBYLA under its NED-ratio and delay rows, each step drawn, checked by the kit's DRC, extracted and benched in its own folder under build/run/loop, and rewrites the schematic's widths and doc/loop/CELL.md; it has not yet been run with its full budget (signoff/pending). `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss, among them benches/study/dis_swing.py, the DIS swing study that writes build/run/study/dis/dis_study.md (committed as doc/dis_study.md), and benches/study/footer_t3.py, which prints the lowest footer node F and inner node in T3 and the power-clock energy of each vector of a two-input cell with return-to-zero inputs. After `make lib`, `build/venv/bin/python benches/study/one_site_fill.py` runs the kit's DRC on one-site fills between cells, the reason there is none ("Row template"). The committed LEF, Liberty and Verilog views in lib/ must equal the ones just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef, build/lib/*.lib to lib/liberty and build/verilog/*.v to lib/verilog. `build/venv/bin/python benches/kit_comparison.py` rewrites the table of "hv_inv_x1 against the kit's sg13g2_inv_1" from the committed Liberty files.
+`besize draw [CELL ...]` and `besize lib [CELL ...] [--corners tt,ss] [--jobs N]` are the steps behind `make lib`, and `besize lef [CELL ...]` writes the LEF alone. `besize lib` characterises on the netlists of `signoff extract`, with one ngspice run per core, and writes the Liberty file of each corner, one Verilog model per cell and the LEF ("Liberty and Verilog views" in doc/). `besize setuphold` runs each CBSPAL cell at its Liberty setup and hold and 30 % short of them, and exits 1 unless each case works at the value and is disturbed short of it, or is listed in signoff/pending. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks and that its devices match (rule 4: M1 and M2 alike, every PDN device alike, one M6 on each output, an M6 on every inner node or on none, all M6 alike), on its schematic and on the netlist that `signoff extract` writes, and exits 1 when any rule fails. `besize pairs CELL [--netlist PATH]` sums the C lines of the extracted netlist (build/extracted/CELL.spice) from each rail of the pairs A, A_N, B, B_N and Y, Y_N to VSS, VNW, PC1, PC3 and DIS, counting a floating well as VNW, prints the load of DIS by neighbour, and exits 1 when a netlist has no capacitance on DIS or when the differences to VNW, PC1 and PC3 summed over the pairs exceed 0.02 fF or one pair's difference to VSS or DIS exceeds 0.1 fF. `besize cell CELL [--corner tt] [--pc 12.5MHz] [--load 10f]` draws a CBSPAL cell, runs the kit's run_drc.py on it between two taps, extracts it and runs its energy bench at one frequency, then prints the energy of every transition with NED, NSD, delay and area and writes build/cell/CELL/report.json. The benches themselves (benches/energy_*.sp) run under `signoff run`, which judges the specification's rows at tt and ss. After a signoff run, `build/venv/bin/python benches/energy_report.py build/signoff/cbspal --name "..."` rewrites the table and plot of "Energy, balance and delay of the CBSPAL cells". `besize loop CELL [--objective area|energy] [--max-ned-ratio 0.1] [--max-e-ratio R] [--max-fwd-v V] [--corners tt,ss] [--budget 40] [--jobs N]` sizes the latch, PDN, footer and M6 finger widths of a CBSPAL cell with COBYLA under its NED-ratio and delay rows, on each set of finger counts that the recipe draws, least drawn area first. Each step is drawn, checked by the kit's DRC, extracted and benched in its own folder under build/run/loop, and a step that an earlier run left whole there is read back instead of run again. The command rewrites the schematic's widths and doc/loop/CELL.md ("Sizing loop" in doc/loop). `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss, among them benches/study/dis_swing.py, the DIS swing study that writes build/run/study/dis/dis_study.md (committed as doc/dis_study.md), and benches/study/footer_t3.py, which prints the lowest footer node F and inner node in T3 and the power-clock energy of each vector of a two-input cell with return-to-zero inputs. After `make lib`, `build/venv/bin/python benches/study/one_site_fill.py` runs the kit's DRC on one-site fills between cells, the reason there is none ("Row template"). The committed LEF, Liberty and Verilog views in lib/ must equal the ones just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef, build/lib/*.lib to lib/liberty and build/verilog/*.v to lib/verilog. `build/venv/bin/python benches/kit_comparison.py` rewrites the table of "hv_inv_x1 against the kit's sg13g2_inv_1" from the committed Liberty files.
 
 CI runs .ci/run, which checks that the tools are present and then runs `make lib` and `make check`.
 
@@ -62,7 +62,7 @@ Each rail pair (pb, kg and s, the outputs of the CBSPAL cells) is routed as one 
 | rail end past its cut | 0.145 um |
 | block pins | 1.68 um apart |
 
-block/split.py checks that each fat net is one unbranched path from pin to pin and draws the two rails 0.21 um either side of its centre line. At a change of layer and direction the rails connect at opposite corners of the crossing, so they swap sides. At a bend on one layer they can only keep their sides. Each rail lands on its own strap by its own Via2, and at a block port each rail becomes a pin of its own. Where both ends of a pair are reached along the straps and the rails would land crossed, the rails keep their sides at one turn, and of the plans that land the split keeps the one with the fewest unswapped turns and the least difference in rail length. Where no turn of the route can put them right, at a pin reached by a stack of vias the rails cross on the lowest metal of the stack, each rail's Via2 moving to the other corner of the fat via. The split takes that only when no other plan lands (kg[3] at 8 bits, whose route holds no turn). Every plan is checked for the rules between the two rails, which the router never saw: space, width, notches, minimum area and the end enclosure of each cut. Its own vias (Via2_rail to Via4_rail) have metal no wider than a rail. A T junction, a patch or any other shape it does not read, a route that ends off its pins and a pair that can't land on both straps fail the step with the net and the place. With one free track, a static net ran 104 um beside pb[0] on Metal5 and gave one rail 6.3 fF more than the other, so the rule keeps two.
+block/split.py checks that each fat net is one unbranched path from pin to pin and draws the two rails 0.21 um either side of its centre line. At a change of layer and direction the rails connect at opposite corners of the crossing, so they swap sides. At a bend on one layer they can only keep their sides. Each rail lands on its own strap by its own Via2, and at a block port each rail becomes a pin of its own. Where both ends of a pair are reached along the straps and the rails would land crossed, the rails keep their sides at one turn, and of the plans that land the split keeps the one with the fewest unswapped turns and the least difference in rail length. Where no turn of the route can put them right, at a pin reached by a stack of vias the rails cross on the lowest metal of the stack, each rail's Via2 moving to the other corner of the fat via. The split takes that only when no other plan lands (kg[3] at 8 bits, whose route holds no turn). Where a via between two runs of one direction follows a turn closely, the first order of its two cuts can put one rail's cut against the other rail's corner, and the split then tries the other order (pb[2] with cbspal_bufd at 20 sites). Every plan is checked for the rules between the two rails, which the router never saw: space, width, notches, minimum area and the end enclosure of each cut. Its own vias (Via2_rail to Via4_rail) have metal no wider than a rail. A T junction, a patch or any other shape it does not read, a route that ends off its pins and a pair that can't land on both straps fail the step with the net and the place. With one free track, a static net ran 104 um beside pb[0] on Metal5 and gave one rail 6.3 fF more than the other, so the rule keeps two.
 
 The pair check labels the nets of the GDS from the DEF, flattens it, extracts it with Magic with every coupling capacitor kept, and sums every capacitor of each whole net. It finds the pairs from the nets on the Y and Y_N pins of the CBSPAL cells, so it holds at any bit count. A pair fails when |C1 - C2| / min(C1, C2) exceeds 5.098 %, half the NED row over the measured sensitivity of E - E_dis to one rail's capacitance (block/pair_limit.toml, written by benches/study/rail_sensitivity.py, "Energy, balance and delay of the CBSPAL cells", section Rail capacitance and NED). It also fails when the block's own routing puts Metal2 on a level beside a DIS rail. A failing pair stops `make block` unless signoff/pending lists it.
 
@@ -100,6 +100,8 @@ The pair check labels the nets of the GDS from the DEF, flattens it, extracts it
 | PC1 to PC4, extracted | 77.57, 69.66, 75.56 and 73.06 fF | 158.07, 142.16, 155.13 and 149.35 fF |
 
 Both columns come from `make block` and `make block BITS=8` on the working tree of the commit that brought the fat wires, on 2026-12-20, and signoff's routed check passed DRC and LVS on both (at 8 bits through a copy of signoff/cbspal.toml with the [routed] paths changed). The wire lengths are the routed segments of every signal net in the DEF. "Before" is the block of commit 6c90e2c at 4 bits and the same script with the bit count alone added at 8 bits. At 8 bits s[2] is within 0.06 % of the limit, and an earlier run whose straps used Via2_bar (5 nm past the rail on each side) routed differently and gave it 5.14 %, so the margin of a pair is set by where the router happens to take it. The core is sized for the widest row packed between taps with one tap pitch to spare, which leaves it mostly empty at 4 bits. Both Metal2 levels beside each DIS rail hold no wire of the block's own routing, which the pair check confirms.
+
+With cbspal_bufd at 20 sites, since its recipe takes the fewest sites that hold it, `make block` on the working tree of 2026-12-21 placed and routed the 4-bit block with 0 router violations, 1470.27 um2 of cells other than taps and fill (23.7 % of the core), 39.19 and 35.55 fF on DIS1 and DIS2 and 78.22, 70.63, 76.69 and 72.82 fF on PC1 to PC4. Eleven pairs pass, the largest at 4.43 % (pb[2]), and s[0] fails at 5.82 % (signoff/pending), because the router took it to its block pin on Metal3 alone, where the rails can't swap.
 
 ## Stage times
 

@@ -41,7 +41,7 @@ The stack from the bottom edge is then 0.58 um to the nMOS, the nMOS width, 1.24
 | 16 | 6.72 um | 0.67 um | four fingers of 0.5 um, an island 8.9 um wide |
 | 17 | 7.14 um | 1.09 um | two fingers of 1.0 um, an island 5.8 um wide |
 
-We chose N = 17. The latch keeps its 2.0 um per device in two fingers of 1.0 um, and the island of cbspal_bufd fits a 20-site cell with 1.92 um to either side (22 sites since the rail pairs, see below). At N = 16 the four-finger latch needs a 26-site cbspal_bufd, 36 % more area than 20 sites at N = 17. The design review's estimate of 1.45 um for one nMOS and one pMOS width at N = 15 assumed the nMOS could start at 0.42 um, but pSD.j1 to the tap's pSD holds them at 0.58 um.
+We chose N = 17. The latch keeps its 2.0 um per device in two fingers of 1.0 um, and the island of cbspal_bufd fits a 20-site cell with 1.92 um to either side. At N = 16 the four-finger latch needs a 26-site cbspal_bufd, 36 % more area than 20 sites at N = 17. The design review's estimate of 1.45 um for one nMOS and one pMOS width at N = 15 assumed the nMOS could start at 0.42 um, but pSD.j1 to the tap's pSD holds them at 0.58 um.
 
 ## Wells, ties and taps
 
@@ -109,7 +109,7 @@ The two rails of a pair are drawn as mirror images about the cell's centre, and 
 
 Two rails that change sides must cross once, and the crossing is the one place where they are not mirror images. The first rail runs on Metal1 from its pin, over the second pin, to a Via1 past the centre (0.72 um for the outputs, 1.2 um for the inputs), and the second runs on Metal2 across the centre on the cross row. The outputs' crossing lies over the latch, between their pin row on level 10 and the gate bars. Their pins take their Via1 themselves (the first with its Metal2 ends along the row, the second with them up and down), which leaves only 0.235 um of the pin row open between PC1 and the crossing. The input pins are joined to a Via1 0.72 um from the centre on Metal1.
 
-Each gate rises to its pair's pin row or cross row. Where one rail has more gates on one row than the other, a riser of the other goes on past its via, so that both rails carry risers of equal heights. The latch keeps its gate bars 0.185 um from the output pins (M1.b), which took 0.02 um more between the latch devices and the island's tie. cbspal_bufd is 22 sites: its input gates must rise outside the latch, so its PDN devices sit outside their M6, and the cell is 0.96 um wider. Its input pair has no crossing and sits on level 14, two levels above the outputs' crossing. On level 12, A had 0.317 fF to Y against 0.197 fF from A_N to Y_N, because A's Metal1 ran beside the Metal1 of Y's crossing; on level 14 the two are 0.062 and 0.048 fF.
+Each gate rises to its pair's pin row or cross row. Where one rail has more gates on one row than the other, a riser of the other goes on past its via, so that both rails carry risers of equal heights. The latch keeps its gate bars 0.185 um from the output pins (M1.b), which took 0.02 um more between the latch devices and the island's tie. In cbspal_bufd the input gates must rise outside the latch, so its PDN devices sit outside their M6. The cell was first drawn at 22 sites for that. Each CBSPAL recipe now gives a range of site counts and is drawn on the fewest even count that holds it, and cbspal_bufd holds 20, where its island again sets the width. Its input pair has no crossing and sits on level 14, two levels above the outputs' crossing. On level 12, A had 0.317 fF to Y against 0.197 fF from A_N to Y_N, because A's Metal1 ran beside the Metal1 of Y's crossing; on level 14 the two are 0.062 and 0.048 fF.
 
 The LEF gives each signal pin as the Metal2 that its Via1 reach, on the pin row and the cross row. The Metal1 of a pin, which runs under the clock tracks in the risers and beside the other pin of the pair, is an obstruction. With the Metal1 as the pin, the router of addround4 dropped Via1 on the input risers under DIS1 and shorted p[0] to p[3] to it.
 
