@@ -34,16 +34,16 @@ hv_xor2_x1 is a schematic only (cells/hv_xor2_x1/hv_xor2_x1.spice), not drawn. I
 
 <!-- energy table: written by benches/energy_report.py, do not edit by hand -->
 
-Made from the signoff run of 2026-12-20 on the working tree of this commit (8 cores). E is the mean over the transitions of the worse drive, in fJ.
+Made from the signoff run of 2026-12-21 on the working tree of this commit (8 cores). E is the mean over the transitions of the worse drive, in fJ.
 
 | cell | corner | frequency | mean E | E_dis | E - E_dis | NED | NSD | NED ratio | energy ratio | delay ns | rail over island V | n+ below VSS V |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cbspal_bufd | tt | 1.25 MHz | 21.7 | 11.5 | 10.1 | 0.017 | 0.0074 | 0.014 | 0.37 | 0.056 | 0.346 | 0.406 |
-| cbspal_bufd | tt | 12.5 MHz | 25.4 | 11.5 | 13.9 | 0.010 | 0.0044 | 0.008 | 0.43 | 0.056 | 0.426 | 0.480 |
-| cbspal_bufd | tt | 125 MHz | 39.8 | 11.4 | 28.4 | 0.025 | 0.0126 | 0.020 | 0.68 | 0.102 | 0.558 | 0.608 |
-| cbspal_bufd | ss | 1.25 MHz | 18.7 | 10.5 | 8.2 | 0.019 | 0.0093 | 0.015 | 0.40 | 0.086 | 0.289 | 0.352 |
-| cbspal_bufd | ss | 12.5 MHz | 22.7 | 10.4 | 12.3 | 0.006 | 0.0029 | 0.005 | 0.49 | 0.087 | 0.380 | 0.451 |
-| cbspal_bufd | ss | 125 MHz | 39.2 | 10.4 | 28.9 | 0.086 | 0.0449 | 0.070 | 0.84 | 0.203 | 0.536 | 0.603 |
+| cbspal_bufd | tt | 1.25 MHz | 21.3 | 11.1 | 10.1 | 0.017 | 0.0074 | 0.014 | 0.36 | 0.056 | 0.346 | 0.406 |
+| cbspal_bufd | tt | 12.5 MHz | 24.9 | 11.1 | 13.9 | 0.010 | 0.0044 | 0.008 | 0.42 | 0.056 | 0.426 | 0.480 |
+| cbspal_bufd | tt | 125 MHz | 39.4 | 11.0 | 28.4 | 0.025 | 0.0128 | 0.021 | 0.67 | 0.102 | 0.558 | 0.608 |
+| cbspal_bufd | ss | 1.25 MHz | 18.3 | 10.1 | 8.2 | 0.019 | 0.0093 | 0.015 | 0.39 | 0.086 | 0.289 | 0.352 |
+| cbspal_bufd | ss | 12.5 MHz | 22.3 | 10.0 | 12.3 | 0.006 | 0.0029 | 0.005 | 0.48 | 0.087 | 0.380 | 0.451 |
+| cbspal_bufd | ss | 125 MHz | 38.8 | 10.0 | 28.9 | 0.086 | 0.0449 | 0.070 | 0.83 | 0.203 | 0.536 | 0.603 |
 | cbspal_and2d | tt | 1.25 MHz | 58.9 | 29.0 | 29.9 | 0.094 | 0.0367 | 0.076 | 1.00 | 0.082 | 0.359 | 0.406 |
 | cbspal_and2d | tt | 12.5 MHz | 63.8 | 28.7 | 35.1 | 0.081 | 0.0313 | 0.065 | 1.08 | 0.083 | 0.437 | 0.478 |
 | cbspal_and2d | tt | 125 MHz | 86.0 | 27.2 | 58.8 | 0.050 | 0.0183 | 0.041 | 1.47 | 0.198 | 0.608 | 0.600 |

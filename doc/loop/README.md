@@ -13,8 +13,9 @@ A finger runs up the row, so a wider finger costs no area until it no longer fit
 - The outer level lists the finger counts that can hold the committed total width, draws each set at its start widths (the committed totals spread over the fingers) and keeps the sets that the recipe draws, least drawn area first. The recipe takes the fewest even sites that hold the drawing, so the drawn area of a set is known before any simulation.
 - The inner level runs scipy's COBYLA on the finger widths of one set, with rhobeg 0.5 um and rhoend 0.05 um. The objective is the total gate area (the sum of W times L) for `--objective area` or the mean E at 12.5 MHz and tt for `--objective energy`. The constraints are the NED ratio of `--max-ned-ratio` and the delay row at 125 MHz at every corner and frequency, plus the energy ratio with `--max-e-ratio` and both forward biases with `--max-fwd-v`.
 - An area run passes over a set drawn larger than a feasible step already found, because no width can make it smaller.
+- When COBYLA stops, it starts again from the best feasible step of the set with half the first step, down to the width grid. The first run can end at its start when every first step of its simplex misses a row, as cbspal_xor2d's did.
 
-A step snaps the widths to the 0.05 um grid, writes the schematic into its own folder under build/run/loop, draws the cell, runs the kit's run_drc.py on it between two taps, extracts it with `signoff extract` and runs the cell's energy bench with one ngspice session per corner and frequency (six at tt and ss, `--jobs` caps them). A step that the recipe can't draw or whose DRC is not clean is infeasible. Steps are cached by cell, topology, DIS swing, corners, finger counts and snapped widths, and only distinct steps count towards the budget (40 by default).
+A step snaps the widths to the 0.05 um grid, writes the schematic into its own folder under build/run/loop, draws the cell, runs the kit's run_drc.py on it between two taps, extracts it with `signoff extract` and runs the cell's energy bench with one ngspice session per corner and frequency (six at tt and ss, `--jobs` caps them). A step that the recipe can't draw or whose DRC is not clean is infeasible. Steps are cached by cell, topology, DIS swing, corners, finger counts and snapped widths, and only distinct steps count towards the budget (40 by default). A step whose folder an earlier run left whole, with the same schematic, DRC report, decks and logs, is read back instead of run again, and it counts towards the budget as well.
 
 The result is the feasible step of least drawn area, gate area breaking ties, or of least mean E. It rewrites the widths in cells/CELL/CELL.spice and writes doc/loop/CELL.md with every step. With no feasible step the schematic stays as it was, the report names the step of least violation and the command exits 1.
 
@@ -22,7 +23,7 @@ The result is the feasible step of least drawn area, gate area breaking ties, or
 
 The recipes draw any finger width from 0.30 um up to the row's limit and take the fewest even sites that hold the drawing. Their finger counts are limited as follows, and a set or step that a recipe can't draw is recorded as such, never skipped.
 
-- The PDN devices and the M6 of the inner nodes sit in series chains that share their diffusions, so they take one finger each.
+- The PDN devices and every M6 take one finger each. In the two-input cells they sit in chains that share their diffusions, and the cbspal_bufd recipe names the two strips of each.
 - The footer sits on the cell's axis and takes an even finger count, so that both networks see the same strips beside it.
 - A single latch finger leaves the cross-coupling drop off the gate bar. With three or four fingers the inputs' risers run into the latch wiring.
 - A latch finger narrower than 0.70 um ends at the top of a 0.70 um finger instead of starting at the row's pMOS edge, which keeps its gate bar clear of the PC1 vias to their track.
