@@ -425,20 +425,26 @@ class Loop:
 
 # FINGER COUNTS
 
+def draw(design, sizing, folder):
+    """The cell at `sizing`, its schematic and a copy of its recipe in `folder`, drawn into
+    folder/gds. Returns the schematic's path; a recipe that can't draw it raises LayoutError."""
+    cell = design.cell
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "cells" / cell).mkdir(parents=True)
+    shutil.copy(CELLS_DIR / cell / "layout.py", folder / "cells" / cell / "layout.py")
+    schematic = write_text(folder / "cells" / cell / f"{cell}.spice", design.netlist(sizing))
+    build(cell, cells_dir=folder / "cells", out_dir=folder / "gds", device_dir=Path("build/run") / cell / "devices")
+    return schematic
+
+
 def screen(design, counts, root=RUN_DIR, out=print):
     """Draw each set of finger counts at its start widths. Returns the sets the recipe draws, least
     drawn area first, with {set: drawn area} and {set: the recipe's reason} of the others."""
     drawn, refused = {}, {}
     for fingers in counts:
-        sizing = design.start(fingers)
         folder = Path(root) / design.cell / "fingers" / "_".join(str(count) for count in fingers)
-        shutil.rmtree(folder, ignore_errors=True)
-        (folder / "cells" / design.cell).mkdir(parents=True)
-        shutil.copy(CELLS_DIR / design.cell / "layout.py", folder / "cells" / design.cell / "layout.py")
-        write_text(folder / "cells" / design.cell / f"{design.cell}.spice", design.netlist(sizing))
         try:
-            build(design.cell, cells_dir=folder / "cells", out_dir=folder / "gds",
-                  device_dir=Path("build/run") / design.cell / "devices")
+            draw(design, design.start(fingers), folder)
         except LayoutError as error:
             refused[fingers] = str(error).removeprefix(f"{design.cell}: ")
             continue
@@ -471,16 +477,12 @@ class FlowStep:
     def __call__(self, sizing):
         design, cell = self.design, self.design.cell
         run_dir = self.folder(sizing)
-        shutil.rmtree(run_dir, ignore_errors=True)
-        cells_dir, gds_dir = run_dir / "cells", run_dir / "gds"
+        gds_dir = run_dir / "gds"
         step = Step(sizing, design.gate_area(sizing))
 
         # SCHEMATIC AND LAYOUT
-        (cells_dir / cell).mkdir(parents=True)
-        shutil.copy(CELLS_DIR / cell / "layout.py", cells_dir / cell / "layout.py")
-        schematic = write_text(cells_dir / cell / f"{cell}.spice", design.netlist(sizing))
         try:
-            build(cell, cells_dir=cells_dir, out_dir=gds_dir, device_dir=Path("build/run") / cell / "devices")
+            schematic = draw(design, sizing, run_dir)
         except LayoutError as error:
             step.failure = f"not drawn: {error}"
             return step
