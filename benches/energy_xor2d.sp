@@ -6,13 +6,17 @@ cbspal_xor2d energy, balance and delay against hv_xor2_x1
 * PARAMETERS
 * Cycle k applies bit k of each pattern. Cycle 0 is the warm-up, then the cell and
 * the reference run the de Bruijn sequence of AB = 11, 00 00 01 00 10 00 11 01 01 10 01 11 10 10 11 11.
-.param per=80n ph={per/4} cload=10f edge=0.2n
+.param per=80n ph={per/4} cload=10f edge=0.2n cwire=5f
 .param dis_swing=1.2
 .param cycles=17 pat_a=128161 pat_b=105353 ref_a=128161 ref_b=105353
 .func bit(pattern, k) {floor(pattern/pow(2, k)) - 2*floor(pattern/pow(2, k + 1))}
 .func now(pattern) {bit(pattern, floor(time/per))}
 .func before(pattern) {bit(pattern, floor(time/per) - 1)}
 .func held(pattern) {before(pattern) + (now(pattern) - before(pattern))*min(1, (time - per*floor(time/per))/edge)}
+* The previous stage takes its data in its own T1, a quarter period ahead of ours.
+.func ahead(pattern) {bit(pattern, floor((time + ph)/per))}
+.func ahead_before(pattern) {bit(pattern, floor((time + ph)/per) - 1)}
+.func ahead_held(pattern) {ahead_before(pattern) + (ahead(pattern) - ahead_before(pattern))*min(1, (time + ph - per*floor((time + ph)/per))/edge)}
 .csparam vdd={vdd}
 .csparam dis_swing={dis_swing}
 .csparam cycles={cycles}
@@ -22,21 +26,33 @@ cbspal_xor2d energy, balance and delay against hv_xor2_x1
 .csparam ref_b={ref_b}
 
 * POWER CLOCK
-* pc0 is the clock of the previous stage, the shape of a return-to-zero input.
-* vedge only puts breakpoints at both ends of the static input edges.
+* pc0, pc2 and dis0 are the PC1, PC3 and DIS of the previous stage.
+* vedge and vedge0 only put breakpoints at both ends of the static input edges.
 vpc0 pc0 0 pulse(0 {vdd} 0 {ph} {ph} {ph} {per})
+vpc2 pc2 0 pulse({vdd} 0 0 {ph} {ph} {ph} {per})
+vdis0 dis0 0 pulse(0 {min(dis_swing, vdd)} {3*ph} {per/16} {per/16} {per/8} {per})
 vpc1 pc1 0 pulse(0 {vdd} {ph} {ph} {ph} {ph} {per})
 vpc3 pc3 0 pulse({vdd} 0 {ph} {ph} {ph} {ph} {per})
 vdis dis 0 pulse(0 {min(dis_swing, vdd)} 0 {per/16} {per/16} {per/8} {per})
 vnw vnw 0 {vdd}
 vedge edge 0 pulse(0 1 0 {edge} {edge} {ph} {per})
 redge edge 0 1meg
+vedge0 edge0 0 pulse(0 1 {3*ph} {edge} {edge} {ph} {per})
+redge0 edge0 0 1meg
 
 * RETURN-TO-ZERO DRIVE
-ba_r a_r 0 v = v(pc0)*now(pat_a)
-ban_r an_r 0 v = v(pc0)*(1 - now(pat_a))
-bb_r b_r 0 v = v(pc0)*now(pat_b)
-bbn_r bn_r 0 v = v(pc0)*(1 - now(pat_b))
+* Each input pair comes from a cbspal_bufd of the previous stage with cwire on each rail.
+ba_d a_d 0 v = {vdd}*ahead_held(pat_a)
+ban_d an_d 0 v = {vdd}*(1 - ahead_held(pat_a))
+xa_d a_d an_d a_r an_r pc0 pc2 dis0 vnw 0 cbspal_bufd
+ca_r a_r 0 {cwire}
+can_r an_r 0 {cwire}
+bb_d b_d 0 v = {vdd}*ahead_held(pat_b)
+bbn_d bn_d 0 v = {vdd}*(1 - ahead_held(pat_b))
+xb_d b_d bn_d b_r bn_r pc0 pc2 dis0 vnw 0 cbspal_bufd
+cb_r b_r 0 {cwire}
+cbn_r bn_r 0 {cwire}
+
 vpc1_r pc1 pc1_r 0
 vpc3_r pc3 pc3_r 0
 vdis_r dis dis_r 0

@@ -21,6 +21,8 @@ from .output import write_text
 LIMITS = Path("signoff/cbspal.limits.toml")
 CONFIG = Path("signoff/cbspal.toml")
 BENCHES = Path("benches")
+EXTRACTED = Path("build/extracted")
+STAGE = "cbspal_bufd"  # drives the return-to-zero inputs of every energy bench
 NUMBER = r"(\d+\.?\d*|\.\d+)(?:[eE]([-+]?\d+))?"
 HERTZ = {"": 1.0, "k": 1e3, "m": 1e6, "g": 1e9}
 FARAD = {"f": 1e-15, "p": 1e-12}
@@ -97,9 +99,32 @@ def models(corner, pdk_root):
             f".temp {corner.temp}"]
 
 
-def bench_header(title, corner, netlist, pdk_root):
-    """Deck lines in place of a bench's title: the corner's models, VDD and the cell's netlist."""
-    return [f"* {title}", *models(corner, pdk_root), f".param vdd={corner.vdd}", f".include {Path(netlist).resolve()}"]
+def bench_header(title, corner, netlist, pdk_root, stage=None):
+    """Deck lines in place of a bench's title: the corner's models, VDD, the cell's netlist and the
+    previous stage's, where it has one of its own."""
+    lines = [f"* {title}", *models(corner, pdk_root), f".param vdd={corner.vdd}", f".include {Path(netlist).resolve()}"]
+    if stage is not None:
+        lines.append(f".include {Path(stage).resolve()}")
+    return lines
+
+
+def defines(netlist, name):
+    try:
+        text = Path(netlist).read_text()
+    except OSError:
+        return False
+    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.M | re.I) is not None
+
+
+def previous_stage(text, netlist, extracted=EXTRACTED):
+    """The netlist of the cbspal_bufd that drives a deck's return-to-zero inputs: none where the deck
+    has no such stage or the cell's own netlist defines it, else the extracted one."""
+    if not re.search(rf"^x\S*\s.*\s{STAGE}\s*$", text, re.M | re.I) or defines(netlist, STAGE):
+        return None
+    path = Path(extracted) / f"{STAGE}.spice"
+    if not path.is_file():
+        raise CellError(f"the previous stage {STAGE} has no extracted netlist {path} (make extracted)")
+    return path
 
 
 def absolute_include(line, root="."):
@@ -114,9 +139,10 @@ def assemble(deck, corner, netlist, period, cload, pdk_root):
     """The bench as ngspice runs it: our header in place of the title, our load, and one frequency or,
     with a sequence of periods, each of them in turn in one session."""
     periods = tuple(period) if isinstance(period, (list, tuple)) else (period,)
-    lines = Path(deck).read_text().splitlines()
+    text = Path(deck).read_text()
+    lines = text.splitlines()
     header = bench_header(f"{Path(deck).stem} at {corner.name}, {corner.vdd} V, {corner.temp} C", corner, netlist,
-                          pdk_root)
+                          pdk_root, previous_stage(text, netlist))
     body = []
     loops = 0
     for line in lines[1:]:

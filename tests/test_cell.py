@@ -86,6 +86,38 @@ def test_assembled_deck_runs_one_frequency_at_the_asked_load():
     assert str(ROOT / "cells/hv_xor2_x1/hv_xor2_x1.spice") in includes
 
 
+def test_two_input_deck_includes_the_previous_stage():
+    text = cell.assemble("benches/energy_and2d.sp", TT, "build/extracted/cbspal_and2d.spice", 8e-9, 10e-15, PDK_ROOT)
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes[:2] == [str(ROOT / "build/extracted/cbspal_and2d.spice"), str(ROOT / "build/extracted/cbspal_bufd.spice")]
+
+
+STAGE_DECK = "title\nxa_d a_d an_d a_r an_r pc0 pc2 dis0 vnw 0 cbspal_bufd\nx_r a_r an_r y yn pc1 pc3 dis vnw 0 {cell}\n"
+
+
+def test_previous_stage_is_the_extracted_bufd(tmp_path):
+    (tmp_path / "cbspal_bufd.spice").write_text(".subckt cbspal_bufd A A_N Y Y_N PC1 PC3 DIS VNW VSS\n.ends\n")
+    netlist = tmp_path / "cbspal_xor2d.spice"
+    netlist.write_text(".subckt cbspal_xor2d A A_N B B_N Y Y_N PC1 PC3 DIS VNW VSS\n.ends\n")
+    found = cell.previous_stage(STAGE_DECK.format(cell="cbspal_xor2d"), netlist, tmp_path)
+    assert found == tmp_path / "cbspal_bufd.spice"
+
+
+def test_a_bufd_drives_itself(tmp_path):
+    netlist = tmp_path / "step.spice"
+    netlist.write_text("* a loop step\n.SUBCKT cbspal_bufd A A_N Y Y_N PC1 PC3 DIS VNW VSS\n.ends\n")
+    assert cell.previous_stage(STAGE_DECK.format(cell="cbspal_bufd"), netlist, tmp_path / "none") is None
+
+
+def test_deck_without_a_previous_stage_includes_none(tmp_path):
+    assert cell.previous_stage("title\nx_r a y pc1 vnw 0 cbspal_xor2d\n", tmp_path / "x.spice", tmp_path) is None
+
+
+def test_missing_previous_stage_fails(tmp_path):
+    with pytest.raises(CellError, match="cbspal_bufd"):
+        cell.previous_stage(STAGE_DECK.format(cell="cbspal_and2d"), tmp_path / "cbspal_and2d.spice", tmp_path)
+
+
 def test_deck_without_its_frequency_loop_fails(tmp_path):
     deck = tmp_path / "energy_nokit.sp"
     deck.write_text("title\n.control\ntran 1n 10n\n.endc\n.end\n")

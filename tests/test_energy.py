@@ -3,6 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from besize import energy
@@ -358,6 +359,54 @@ def test_benches_measure_the_higher_rail_over_pc1(deck):
     assert "meas tran fwd max fwd_{$drive} from=$&t0 to=$&t1" in text
     assert len(re.findall(r'^\s*echo "cycle .* delay=\$&delay fwd=\$&fwd t1=\$&vt1 nfwd=\$&nfwd"$', text, re.M)) == 1
     assert len(re.findall(r'^\s*echo "cycle .* delay=0 fwd=0 t1=0 nfwd=0"$', text, re.M)) == 1
+
+
+# PREVIOUS STAGE
+
+def sources_only(deck, period):
+    """The deck's clocks and input sources with no cell, read every 10 ps over its cycles."""
+    kept = []
+    for line in (BENCHES / deck).read_text().splitlines():
+        if line.strip().lower() == ".control":
+            break
+        if re.match(r"^(x|c|bhigh|\.include)", line.strip(), re.I):
+            continue
+        kept.append(line)
+    columns = ["pc0", "pc1", "pc2", "pc3", "dis0", "dis", "a_d", "an_d", "b_d", "bn_d"]
+    return "\n".join(kept + [f".param vdd=3.3", f".param per={period:g}", ".control", "set wr_singlescale",
+                             "tran 10p {}".format(17 * period),
+                             f"wrdata sources.txt {' '.join(f'v({name})' for name in columns)}",
+                             ".endc", ".end"]) + "\n", columns
+
+
+@pytest.mark.parametrize("deck", ["energy_bufd.sp", "energy_and2d.sp", "energy_xor2d.sp"])
+def test_previous_stage_runs_a_quarter_period_ahead(deck, tmp_path):
+    # its PC1, PC3 and DIS lead ours by T/4, and it takes cycle k's bit at the start of its own T1
+    period = 8e-9
+    text, columns = sources_only(deck, period)
+    if "bb_d" not in text:
+        columns = columns[:-2]
+        text = text.replace(" v(b_d) v(bn_d)", "")
+    (tmp_path / "sources.sp").write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "sources.sp"], cwd=tmp_path, env=environment, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "sources.txt")
+    time, wave = data[:, 0], {name: data[:, index + 1] for index, name in enumerate(columns)}
+    later = np.arange(period, 16 * period, period / 40)
+    for ahead, ours in (("pc0", "pc1"), ("pc2", "pc3"), ("dis0", "dis")):
+        assert np.interp(later, time, wave[ahead]) == pytest.approx(np.interp(later + period / 4, time, wave[ours]),
+                                                                    abs=1e-3), ahead
+
+    patterns = dict(re.findall(r"\b(pat_[ab])=(\d+)", (BENCHES / deck).read_text()))
+    for rail in [name for name in ("a", "b") if f"{name}_d" in wave]:
+        pattern = int(patterns[f"pat_{rail}"])
+        for k in range(1, 17):
+            held = np.arange(k * period - period / 4 + 0.3e-9, (k + 1) * period - period / 4, period / 20)
+            bit = (pattern >> k) & 1
+            assert np.interp(held, time, wave[f"{rail}_d"]) == pytest.approx(3.3 * bit, abs=1e-3), (rail, k)
+            assert np.interp(held, time, wave[f"{rail}n_d"]) == pytest.approx(3.3 * (1 - bit), abs=1e-3), (rail, k)
 
 
 # DIS SWING

@@ -215,7 +215,8 @@ def swing_deck(text, source, corner, netlist, swing, pdk_root):
     """A cell's energy deck as the study runs it: our header in place of its title, DIS at `swing`,
     and the deck's own three frequencies."""
     header = bench.bench_header(f"{Path(source).stem} at {corner.name}, {corner.vdd} V, {corner.temp} C, "
-                                f"DIS swing {swing:g} V", corner, netlist, pdk_root)
+                                f"DIS swing {swing:g} V", corner, netlist, pdk_root,
+                                bench.previous_stage(text, netlist, REPO / bench.EXTRACTED))
     body = []
     swings = 0
     for line in text.splitlines()[1:]:

@@ -6,11 +6,11 @@ Each CBSPAL cell has one deck, benches/energy_CELL.sp, that signoff runs once pe
 
 | instance | inputs | energy counted |
 | --- | --- | --- |
-| x_r, the cell | return to zero, as from a previous stage: a 1 rail rises in T1, is high in T2 and falls in T3 (the shape of that stage's clock, pc0) | PC1, PC3, DIS and VNW |
+| x_r, the cell | return to zero, from a cbspal_bufd of the previous stage for each input pair, with 5 fF of wire on each rail: a 1 rail rises in T1, is high in T2 and falls in T3 | PC1, PC3, DIS and VNW |
 | x_s, the cell | static, as from hv_inv_x1: both rails change in the first 0.2 ns of T1 and are held | PC1, PC3, DIS and VNW |
 | x_x, hv_xor2_x1 | steps in the first 0.2 ns of each period | VNW |
 
-Each instance has its own 0 V sense source in every supply, so its energy is read apart from the others, and 10 fF loads each output rail. The input sources are behavioural and are left out of every figure. Cycle k applies bit k of an integer pattern, so a deck holds its whole sequence in two parameters. Cycle 0 is the warm-up, and cycles 1 to 16 run every ordered pair of vectors: the de Bruijn sequence of AB for the two-input cells and the reference, and 0 0 1 1 four times over for cbspal_bufd, whose four transitions each run four times and are averaged.
+Each instance has its own 0 V sense source in every supply, so its energy is read apart from the others, and 10 fF loads each output rail. The previous stage runs on pc0, pc2 and dis0, the PC1, PC3 and DIS of the stage a quarter period ahead, and takes its own inputs, static and behavioural, at the start of its T1. It and every input source are left out of every figure. Where the cell is cbspal_bufd, the previous stage is the same netlist. Cycle k applies bit k of an integer pattern, so a deck holds its whole sequence in two parameters. Cycle 0 is the warm-up, and cycles 1 to 16 run every ordered pair of vectors: the de Bruijn sequence of AB for the two-input cells and the reference, and 0 0 1 1 four times over for cbspal_bufd, whose four transitions each run four times and are averaged.
 
 DIS pulses to the library's swing of 1.2 V (`.param dis_swing`, section DIS), or to VDD where that is lower. Per cycle the deck measures E_clock (v times i of PC1 and PC3), the charge that DIS delivers while it rises (the first T/16), E_vnw, both rails in mid T3, the delay from PC1 to the rising rail, both at 50 % of VDD, the largest forward bias of a rail over its latch island (the higher rail less PC1), the largest forward bias of an n+ node over the substrate (the lowest of both rails, F and every inner node, negated), and the higher rail at the end of T1, which DIS should have cleared. It prints one line per cycle, and its first line gives VDD and the DIS pulse height. The post step, `python -m besize.energy`, forms E = E_clock + VDD x Q_DIS + E_vnw, with VDD and never the DIS swing in E_dis and the figures of the specification:
 
