@@ -217,13 +217,8 @@ def draw(cell, left, right, latch=("XM1", "XM2")):
             cell.rect(net, x - RISE_WIDTH / 2, end.y0, x + RISE_WIDTH / 2, top)
         strip = network.outer.strip(net)[0]
         cell.rect(net, min(strip.cx, riser), strip.y0, max(strip.cx, riser), strip.y1)
-        drain = jog_to_drain(cell, net, device, riser)
-        for gate, gate_net in zip(network.outer.gates, gate_nets(cell, network.outer)):
-            if gate_net != net:
-                continue
-            if not min(riser, drain) < gate.cx < max(riser, drain):
-                raise LayoutError(f"{cell.name}: the F clamp gated by {net} at {gate.cx:.3f} um lies outside its jog")
-            cell.rect(net, gate.cx - RISE_WIDTH / 2, gate.cy, gate.cx + RISE_WIDTH / 2, JOG)
+        jog_to_drain(cell, net, device, riser)
+        clamp_to_jog(cell, net, network.outer, riser, device)
         rises[net], outers[net] = riser, outer_x
     cross_outputs(cell, left.output, right.output, rises, m1, m2, outers)
     return m1, m2
@@ -265,13 +260,24 @@ def latch_clearance(device, side):
 
 
 def jog_to_drain(cell, net, device, start):
-    """An output's jog from `start` under its latch device into the drain. Returns the drain's x."""
+    """An output's jog from `start` under its latch device into the drain."""
     drains = device.strip(net)
     far = max(drains, key=lambda strip: abs(strip.cx - start))
     cell.wire(net, (start, JOG), (far.cx, JOG))
     for drain in drains:
         cell.rect(net, drain.cx - RISE_WIDTH / 2, JOG, drain.cx + RISE_WIDTH / 2, drain.y0 + 0.1)
-    return min(drains, key=lambda strip: abs(strip.cx - start)).cx
+
+
+def clamp_to_jog(cell, net, outer, start, device):
+    """The gate of the F clamp gated by `net`, where `outer` holds one, up into the output's jog from
+    `start` to the drain of its latch device."""
+    drain = min(device.strip(net), key=lambda strip: abs(strip.cx - start)).cx
+    for gate, gate_net in zip(outer.gates, gate_nets(cell, outer)):
+        if gate_net != net:
+            continue
+        if not min(start, drain) < gate.cx < max(start, drain):
+            raise LayoutError(f"{cell.name}: the F clamp gated by {net} at {gate.cx:.3f} um lies outside its jog")
+        cell.rect(net, gate.cx - RISE_WIDTH / 2, gate.cy, gate.cx + RISE_WIDTH / 2, JOG)
 
 
 def rise_to_drain(cell, net, device, side, start):

@@ -269,7 +269,7 @@ R30 and R31 come from the review of the third round of landings, which ran the p
      - The random draw of seed 20261221 halved the footer XM3 of cbspal_bufd. NED ratio 0.0056 against 0.0077 at 12.5 MHz and tt, symcheck clean.
      - Minor
      - None in the design. The one footer is shared by both networks, so its width moves both alike.
-     - ``tests/test_half_footer.py`` runs symcheck on the halved schematic and extracted netlist and the energy bench at 12.5 MHz and tt on the latter. It passes while the case is missed and listed (``project:review:half_footer_bufd``), and fails once a check sees it and the row is still there. Our run gives the review's figures: NED ratio 0.0056, and at 125 MHz a low rail of 0.30 V against 0.24 V and a delay of 0.108 ns against 0.102 ns.
+     - ``tests/test_half_footer.py`` runs symcheck on the halved schematic and extracted netlist and the energy bench at 12.5 MHz and tt on the latter. It passes while the case is missed and listed (``project:review:half_footer_bufd``), and fails once a check sees it and the row is still there. The case is the cell as drawn before its F clamps. With the energy benches' real previous stage our runs give a NED ratio of 0.024 at 12.5 MHz and 0.020 at 125 MHz (tt).
    * - R31 n+ nodes below VSS
      - F of cbspal_xor2d reaches -0.43 V in T3 at tt, and no bench reported it.
      - Serious
@@ -280,3 +280,21 @@ R30 and R31 come from the review of the third round of landings, which ran the p
      - Serious
      - The cache keyed by cell, topology, DIS swing, corners and widths, a screen before COBYLA, the largest energy ratio over every row as the energy objective, --max-fwd-v and a late DIS in the screen, and the users' gate kept.
      - Partly built. The cache key holds the cell, topology, DIS swing, corners, finger counts and widths, with a test of two topologies at equal widths (tests/test_loop.py), and ``--max-fwd-v`` constrains both forward biases. The topology screen, the late DIS and the energy objective over every row are not built, ``project:study:loop_topology``.
+
+Findings since the fourth review
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Real previous stage
+     - An unclamped cbspal_bufd left its low output near 0.8 V, and cbspal_and2d after it reached a NED ratio of 0.184 (ss, 125 MHz).
+     - Serious
+     - F clamps in every CBSPAL cell.
+     - The energy benches' real previous stage.

@@ -57,8 +57,11 @@ def test_every_m6_narrowed_and_nothing_else(study):
 
 
 def test_clamps_are_the_nmos_gated_by_an_output_on_vss(study):
-    assert study.clamp_devices(read_text(schematic("cbspal_and2d"), "cbspal_and2d")) == {"XM4Y", "XM4YN"}
-    assert study.clamp_devices(read_text(schematic("cbspal_xor2d"), "cbspal_xor2d")) == set()
+    for name in ALL_CELLS:
+        assert study.clamp_devices(read_text(schematic(name), name)) == {"XM4Y", "XM4YN"}
+    # the footer of this earlier cbspal_bufd is gated by PC3 and its PDN by the inputs, so none is a clamp
+    earlier = (REPO / "tests" / "cases" / "symcheck" / "review_bufd_half_footer.spice").read_text()
+    assert study.clamp_devices(read_text(earlier, "cbspal_bufd")) == set()
 
 
 def test_inner_m6_removed(study):

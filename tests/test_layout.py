@@ -396,7 +396,7 @@ def recipe_copy(tmp_path, cell, sites, schematic=None):
 
 
 def test_fewest_sites_that_hold_the_cell(tmp_path):
-    # cbspal_bufd's island needs 20 sites; at 18 it comes within 1.8 um of a side
+    # cbspal_bufd needs 20 sites; at 18 its nMOS row with the F clamps runs past a side
     cells = recipe_copy(tmp_path, "cbspal_bufd", "range(4, 81, 2)")
     assert draw("cbspal_bufd", cells, tmp_path / "devices").sites == 20
     cells = recipe_copy(tmp_path / "from20", "cbspal_bufd", "range(20, 81, 2)")
@@ -405,7 +405,7 @@ def test_fewest_sites_that_hold_the_cell(tmp_path):
 
 def test_no_site_count_that_holds_the_cell_fails(tmp_path):
     cells = recipe_copy(tmp_path, "cbspal_bufd", "range(4, 19, 2)")
-    with pytest.raises(FitError, match=r"fits in none of 4 to 18 sites \(.*closer than 1.8 um to a side\)"):
+    with pytest.raises(FitError, match=r"fits in none of 4 to 18 sites \(cbspal_bufd: XN1 lies outside the cell\)"):
         draw("cbspal_bufd", cells, tmp_path / "devices")
 
 

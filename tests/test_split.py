@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "block"))
 import fatview  # noqa: E402
 import split  # noqa: E402
 
-CELLS = ROOT / "lib/lef/cbspal_hv.lef"
+CELLS = ROOT / "tests/cases/block/cells.lef"  # the LEF that the split cases were drawn over
 
 
 def run(cases, name, text=None):

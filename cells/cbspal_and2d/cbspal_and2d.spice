@@ -15,7 +15,8 @@ XN4A Y_N A_N N4 VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 XN4B N4 A F VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
 * pre-resolve footer
 XM3 F PC3 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=2 m=1
-* F held at VSS while either output is high, so that inputs falling in T3 cannot pull it below
+* F held at VSS while either output is high, so that the low output stays at VSS through its
+* network once PC3 has turned the footer off, and inputs falling in T3 cannot pull F below VSS
 XM4Y F Y VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 XM4YN F Y_N VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 * discharge

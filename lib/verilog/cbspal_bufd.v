@@ -26,13 +26,13 @@ module cbspal_bufd (Y, Y_N, A, A_N, PC1, PC3, DIS);
   end
 
   specify
-    (posedge PC1 => (Y +: A)) = (0.1001, 0.1001);
-    (negedge PC1 => (Y +: 1'b0)) = (0.0518, 0.0518);
-    (posedge PC1 => (Y_N +: A)) = (0.1003, 0.1003);
-    (negedge PC1 => (Y_N +: 1'b0)) = (0.0518, 0.0518);
-    $setup(A, posedge PC1, 0.3281);
+    (posedge PC1 => (Y +: A)) = (0.1105, 0.1105);
+    (negedge PC1 => (Y +: 1'b0)) = (0.0552, 0.0552);
+    (posedge PC1 => (Y_N +: A)) = (0.1108, 0.1108);
+    (negedge PC1 => (Y_N +: 1'b0)) = (0.0552, 0.0552);
+    $setup(A, posedge PC1, 0.2969);
     $hold(negedge PC1, A, 0.1562);
-    $setup(A_N, posedge PC1, 0.3281);
+    $setup(A_N, posedge PC1, 0.2969);
     $hold(negedge PC1, A_N, 0.1562);
   endspecify
 endmodule

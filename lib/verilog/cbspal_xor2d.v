@@ -26,17 +26,17 @@ module cbspal_xor2d (Y, Y_N, A, A_N, B, B_N, PC1, PC3, DIS);
   end
 
   specify
-    (posedge PC1 => (Y +: A)) = (0.1831, 0.1831);
-    (negedge PC1 => (Y +: 1'b0)) = (0.0715, 0.0715);
-    (posedge PC1 => (Y_N +: A)) = (0.1819, 0.1819);
-    (negedge PC1 => (Y_N +: 1'b0)) = (0.0711, 0.0711);
-    $setup(A, posedge PC1, 0.0781);
+    (posedge PC1 => (Y +: A)) = (0.1955, 0.1955);
+    (negedge PC1 => (Y +: 1'b0)) = (0.0755, 0.0755);
+    (posedge PC1 => (Y_N +: A)) = (0.1943, 0.1943);
+    (negedge PC1 => (Y_N +: 1'b0)) = (0.0751, 0.0751);
+    $setup(A, posedge PC1, 0.0625);
     $hold(negedge PC1, A, -0.0938);
-    $setup(A_N, posedge PC1, 0.0781);
+    $setup(A_N, posedge PC1, 0.0625);
     $hold(negedge PC1, A_N, -0.0938);
-    $setup(B, posedge PC1, 0.2031);
-    $hold(negedge PC1, B, -0.0313);
-    $setup(B_N, posedge PC1, 0.2031);
-    $hold(negedge PC1, B_N, -0.0313);
+    $setup(B, posedge PC1, 0.1875);
+    $hold(negedge PC1, B, -0.0625);
+    $setup(B_N, posedge PC1, 0.1875);
+    $hold(negedge PC1, B_N, -0.0625);
   endspecify
 endmodule

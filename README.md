@@ -6,15 +6,15 @@ A cell library on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos) f
 
 | cell | function | sites | state |
 | --- | --- | --- | --- |
-| cbspal_bufd | Y = A, dual rail | 22 | drawn, DRC, LVS and abutment clean, symcheck passes |
+| cbspal_bufd | Y = A, dual rail, F clamps | 20 | drawn, DRC, LVS and abutment clean, symcheck passes |
 | cbspal_and2d | Y = A & B, dual rail, SyAL split of paths, F clamps | 40 | drawn, DRC, LVS and abutment clean, symcheck passes |
-| cbspal_xor2d | Y = A ^ B, dual rail | 36 | drawn, DRC, LVS and abutment clean, symcheck passes |
+| cbspal_xor2d | Y = A ^ B, dual rail, F clamps | 40 | drawn, DRC, LVS and abutment clean, symcheck passes |
 | hv_inv_x1 | Y = !A, static | 5 | drawn, DRC, LVS and abutment clean |
 | tap | NWell tie to VNW, substrate tie to VSS | 4 | drawn, DRC, LVS and abutment clean |
 | fill_2, fill_3 | filler | 2, 3 | drawn, DRC, LVS and abutment clean |
 | hv_xor2_x1 | Y = A ^ B, static | | schematic only, the static reference of the energy benches |
 
-Rows are 17 pitches of 0.42 um, 7.14 um high. The latch of each CBSPAL cell sits in an NWell island of its own, tied to PC1. PC1, PC3 and DIS run on Metal2 through every CBSPAL cell, with no Metal2 on the levels beside DIS.
+Rows are 17 pitches of 0.42 um, 7.14 um high. The latch of each CBSPAL cell sits in an NWell island of its own, tied to PC1. An F clamp gated by each output holds the footer node at VSS while that output is high, so that the low output stays at VSS through its network once PC3 has turned the footer off. PC1, PC3 and DIS run on Metal2 through every CBSPAL cell, with no Metal2 on the levels beside DIS.
 
 DIS pulses to 1.2 V once a period, in T1. Its charge is counted at VDD, because the lower swing is made from the same 3.3 V supply. 1.2 V is the lowest of the swings studied (3.3, 2.5, 1.8, 1.5 and 1.2 V) at which every CBSPAL cell keeps its NED-ratio, delay and output rows at tt and ss and at 1.25, 12.5 and 125 MHz, and at 1.2 V with its M6 at 0.30 um it cuts E_dis to about a quarter of its value at 3.3 V with 0.50 um M6 ("Energy, balance and delay of the CBSPAL cells", section DIS). The benches, the Liberty files, the Verilog models and signoff's levels all take it from `DIS_SWING` in besize/template.py. The row template is described in "Row template" (doc/), and the energy benches with their results in "Energy, balance and delay of the CBSPAL cells" (doc/). Everything not built yet, and every figure not met yet, is listed in signoff/pending.
 
@@ -101,7 +101,7 @@ The pair check labels the nets of the GDS from the DEF, flattens it, extracts it
 
 Both columns come from `make block` and `make block BITS=8` on the working tree of the commit that brought the fat wires, on 2026-12-20, and signoff's routed check passed DRC and LVS on both (at 8 bits through a copy of signoff/cbspal.toml with the [routed] paths changed). The wire lengths are the routed segments of every signal net in the DEF. "Before" is the block of commit 6c90e2c at 4 bits and the same script with the bit count alone added at 8 bits. At 8 bits s[2] is within 0.06 % of the limit, and an earlier run whose straps used Via2_bar (5 nm past the rail on each side) routed differently and gave it 5.14 %, so the margin of a pair is set by where the router happens to take it. The core is sized for the widest row packed between taps with one tap pitch to spare, which leaves it mostly empty at 4 bits. Both Metal2 levels beside each DIS rail hold no wire of the block's own routing, which the pair check confirms.
 
-With cbspal_bufd at 20 sites, since its recipe takes the fewest sites that hold it, `make block` on the working tree of 2026-12-21 placed and routed the 4-bit block with 0 router violations, 1470.27 um2 of cells other than taps and fill (23.7 % of the core), 39.19 and 35.55 fF on DIS1 and DIS2 and 78.22, 70.63, 76.69 and 72.82 fF on PC1 to PC4. Eleven pairs pass, the largest at 4.43 % (pb[2]), and s[0] fails at 5.82 % (signoff/pending), because the router took it to its block pin on Metal3 alone, where the rails can't swap.
+With cbspal_bufd at 20 sites and cbspal_xor2d at 40, both with their F clamps, `make block` on the working tree of the commit that brought the clamps, on 2026-12-21, placed and routed the 4-bit block with 0 router violations, 1525.10 um2 of cells other than taps and fill (24.6 % of the core), 38.07 and 37.29 fF on DIS1 and DIS2 and 77.43, 69.74, 75.50 and 73.38 fF on PC1 to PC4. Eleven pairs pass, the largest at 2.54 % (s[2]), and s[0] fails at 5.54 % (signoff/pending), because the router took it to its block pin on Metal3 alone, where the rails can't swap.
 
 ## Stage times
 

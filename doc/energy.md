@@ -38,31 +38,31 @@ Made from the signoff run of 2026-12-21 on the working tree of this commit (8 co
 
 | cell | corner | frequency | mean E | E_dis | E - E_dis | NED | NSD | NED ratio | energy ratio | delay ns | rail over island V | n+ below VSS V |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cbspal_bufd | tt | 1.25 MHz | 21.3 | 11.1 | 10.1 | 0.017 | 0.0074 | 0.014 | 0.36 | 0.056 | 0.346 | 0.406 |
-| cbspal_bufd | tt | 12.5 MHz | 24.9 | 11.1 | 13.9 | 0.010 | 0.0044 | 0.008 | 0.42 | 0.056 | 0.426 | 0.480 |
-| cbspal_bufd | tt | 125 MHz | 39.4 | 11.0 | 28.4 | 0.025 | 0.0128 | 0.021 | 0.67 | 0.102 | 0.558 | 0.608 |
-| cbspal_bufd | ss | 1.25 MHz | 18.3 | 10.1 | 8.2 | 0.019 | 0.0093 | 0.015 | 0.39 | 0.086 | 0.289 | 0.352 |
-| cbspal_bufd | ss | 12.5 MHz | 22.3 | 10.0 | 12.3 | 0.006 | 0.0029 | 0.005 | 0.48 | 0.087 | 0.380 | 0.451 |
-| cbspal_bufd | ss | 125 MHz | 38.8 | 10.0 | 28.9 | 0.086 | 0.0449 | 0.070 | 0.83 | 0.203 | 0.536 | 0.603 |
-| cbspal_and2d | tt | 1.25 MHz | 58.9 | 29.0 | 29.9 | 0.094 | 0.0367 | 0.076 | 1.00 | 0.082 | 0.359 | 0.406 |
-| cbspal_and2d | tt | 12.5 MHz | 63.8 | 28.7 | 35.1 | 0.081 | 0.0313 | 0.065 | 1.08 | 0.083 | 0.437 | 0.478 |
-| cbspal_and2d | tt | 125 MHz | 86.0 | 27.2 | 58.8 | 0.050 | 0.0183 | 0.041 | 1.47 | 0.198 | 0.608 | 0.600 |
-| cbspal_and2d | ss | 1.25 MHz | 50.5 | 26.3 | 24.2 | 0.095 | 0.0369 | 0.077 | 1.08 | 0.126 | 0.296 | 0.349 |
-| cbspal_and2d | ss | 12.5 MHz | 56.0 | 25.9 | 30.1 | 0.078 | 0.0301 | 0.063 | 1.20 | 0.128 | 0.394 | 0.446 |
-| cbspal_and2d | ss | 125 MHz | 82.0 | 24.4 | 57.5 | 0.066 | 0.0183 | 0.054 | 1.76 | 0.338 | 0.591 | 0.592 |
-| cbspal_xor2d | tt | 1.25 MHz | 72.6 | 26.9 | 45.7 | 0.051 | 0.0148 | 0.042 | 1.25 | 0.078 | 0.354 | 0.406 |
-| cbspal_xor2d | tt | 12.5 MHz | 71.5 | 26.8 | 44.7 | 0.033 | 0.0108 | 0.027 | 1.21 | 0.079 | 0.434 | 0.480 |
-| cbspal_xor2d | tt | 125 MHz | 85.8 | 25.7 | 60.1 | 0.037 | 0.0123 | 0.030 | 1.46 | 0.186 | 0.601 | 0.611 |
-| cbspal_xor2d | ss | 1.25 MHz | 57.8 | 24.5 | 33.3 | 0.051 | 0.0146 | 0.042 | 1.25 | 0.120 | 0.291 | 0.379 |
-| cbspal_xor2d | ss | 12.5 MHz | 59.1 | 24.4 | 34.7 | 0.033 | 0.0113 | 0.027 | 1.26 | 0.122 | 0.391 | 0.449 |
-| cbspal_xor2d | ss | 125 MHz | 79.1 | 23.1 | 55.9 | 0.065 | 0.0192 | 0.052 | 1.70 | 0.324 | 0.584 | 0.603 |
+| cbspal_bufd | tt | 1.25 MHz | 20.7 | 11.5 | 9.3 | 0.016 | 0.0070 | 0.013 | 0.35 | 0.059 | 0.346 | 0.406 |
+| cbspal_bufd | tt | 12.5 MHz | 24.7 | 11.5 | 13.2 | 0.013 | 0.0047 | 0.011 | 0.42 | 0.060 | 0.424 | 0.481 |
+| cbspal_bufd | tt | 125 MHz | 41.4 | 11.5 | 29.9 | 0.029 | 0.0147 | 0.024 | 0.71 | 0.113 | 0.566 | 0.610 |
+| cbspal_bufd | ss | 1.25 MHz | 18.0 | 10.4 | 7.6 | 0.019 | 0.0086 | 0.015 | 0.38 | 0.091 | 0.285 | 0.352 |
+| cbspal_bufd | ss | 12.5 MHz | 22.4 | 10.4 | 12.0 | 0.012 | 0.0044 | 0.010 | 0.48 | 0.093 | 0.379 | 0.452 |
+| cbspal_bufd | ss | 125 MHz | 42.2 | 10.5 | 31.7 | 0.095 | 0.0496 | 0.077 | 0.91 | 0.220 | 0.545 | 0.611 |
+| cbspal_and2d | tt | 1.25 MHz | 58.8 | 29.0 | 29.8 | 0.101 | 0.0367 | 0.082 | 0.99 | 0.082 | 0.359 | 0.406 |
+| cbspal_and2d | tt | 12.5 MHz | 63.8 | 28.9 | 34.9 | 0.091 | 0.0315 | 0.074 | 1.08 | 0.083 | 0.437 | 0.480 |
+| cbspal_and2d | tt | 125 MHz | 84.6 | 27.6 | 57.0 | 0.062 | 0.0187 | 0.050 | 1.44 | 0.198 | 0.608 | 0.606 |
+| cbspal_and2d | ss | 1.25 MHz | 50.4 | 26.2 | 24.1 | 0.100 | 0.0369 | 0.082 | 1.08 | 0.126 | 0.296 | 0.349 |
+| cbspal_and2d | ss | 12.5 MHz | 56.0 | 26.1 | 29.9 | 0.089 | 0.0303 | 0.072 | 1.20 | 0.128 | 0.394 | 0.448 |
+| cbspal_and2d | ss | 125 MHz | 79.0 | 24.8 | 54.2 | 0.067 | 0.0202 | 0.054 | 1.70 | 0.338 | 0.591 | 0.600 |
+| cbspal_xor2d | tt | 1.25 MHz | 58.6 | 28.8 | 29.8 | 0.075 | 0.0280 | 0.062 | 0.98 | 0.082 | 0.355 | 0.406 |
+| cbspal_xor2d | tt | 12.5 MHz | 63.6 | 28.7 | 34.9 | 0.065 | 0.0223 | 0.053 | 1.08 | 0.083 | 0.437 | 0.480 |
+| cbspal_xor2d | tt | 125 MHz | 84.7 | 27.4 | 57.3 | 0.036 | 0.0119 | 0.029 | 1.45 | 0.199 | 0.609 | 0.609 |
+| cbspal_xor2d | ss | 1.25 MHz | 50.3 | 26.1 | 24.1 | 0.075 | 0.0286 | 0.062 | 1.07 | 0.126 | 0.293 | 0.349 |
+| cbspal_xor2d | ss | 12.5 MHz | 55.8 | 25.9 | 29.9 | 0.062 | 0.0207 | 0.050 | 1.19 | 0.129 | 0.395 | 0.448 |
+| cbspal_xor2d | ss | 125 MHz | 79.5 | 24.7 | 54.8 | 0.070 | 0.0214 | 0.057 | 1.71 | 0.341 | 0.592 | 0.604 |
 
 | hv_xor2_x1 | corner | frequency | mean E | NED |
 | --- | --- | --- | --- | --- |
-| | tt | 1.25 MHz | 59.1 | 1.202 |
-| | tt | 12.5 MHz | 58.9 | 1.237 |
+| | tt | 1.25 MHz | 59.4 | 1.202 |
+| | tt | 12.5 MHz | 59.0 | 1.237 |
 | | tt | 125 MHz | 58.6 | 1.242 |
-| | ss | 1.25 MHz | 47.0 | 1.212 |
+| | ss | 1.25 MHz | 47.1 | 1.211 |
 | | ss | 12.5 MHz | 46.8 | 1.230 |
 | | ss | 125 MHz | 46.5 | 1.237 |
 
@@ -104,7 +104,7 @@ The latch of every CBSPAL cell now sits in an NWell island tied to PC1, folded i
 
 ### n+ nodes below VSS
 
-The rails, F and the inner nodes are n+ diffusions over the substrate on VSS, so a node pulled below 0 V forward-biases its junction. The benches report the deepest of them as nfwd_v_F (the column n+ below VSS in Results). In the signoff run of that table it lies between 0.35 and 0.61 V, and above 0.4 V in every cell at 12.5 and 125 MHz at both corners and at 1.25 MHz at tt. The return-to-zero drive sets it. Its inputs are back at 0 from T3, so the low rail floats, and in T4 it is carried down with the falling PC1 and high rail. In cbspal_bufd at tt and 12.5 MHz it reaches -0.48 V 72 ns into the 80 ns cycle (the same deck with a minimum per node added). We read this as coupling through the gate of the conducting latch pMOS, whose gate the low rail is. The inner nodes tied to the low rail follow it to -0.44 V, and F of cbspal_xor2d, which has no clamp, reaches -0.43 V at the end of T3. With static inputs the low rail is held through its PDN and the footer, and the figure stays between 0.09 and 0.38 V. Each cell and corner above 0.4 V is listed in signoff/pending (``project:n_plus_bias``).
+The rails, F and the inner nodes are n+ diffusions over the substrate on VSS, so a node pulled below 0 V forward-biases its junction. The benches report the deepest of them as nfwd_v_F (the column n+ below VSS in Results). In the signoff run of that table it lies between 0.35 and 0.61 V, and above 0.4 V in every cell at 12.5 and 125 MHz at both corners and at 1.25 MHz at tt. The return-to-zero drive sets it. Its inputs are back at 0 from T3, so the low rail floats, and in T4 it is carried down with the falling PC1 and high rail. In cbspal_bufd at tt and 12.5 MHz it reaches -0.48 V 72 ns into the 80 ns cycle (the same deck with a minimum per node added). We read this as coupling through the gate of the conducting latch pMOS, whose gate the low rail is. The inner nodes tied to the low rail follow it to -0.44 V, while F, held by the F clamps, stays within 0.01 V of VSS in T3 (Rail pairs and the F clamp). With static inputs the low rail is held through its PDN and the footer, and the figure stays between 0.07 and 0.36 V. Each cell and corner above 0.4 V is listed in signoff/pending (``project:n_plus_bias``).
 
 ## Rail pairs and the F clamp
 
@@ -113,13 +113,13 @@ The two rails of each pair are now drawn as mirror images, with their pins on ad
 | cell | pair | VSS | VNW | PC1 | PC3 | DIS |
 | --- | --- | --- | --- | --- | --- | --- |
 | cbspal_bufd | A, A_N | 0.0000 / -0.0014 | 0.0000 / 0.0000 | 0.0000 / -0.0041 | 0.0000 / -0.0004 | 0.0000 / 0.0000 |
-| cbspal_bufd | Y, Y_N | -0.1115 / -0.0141 | -0.0290 / -0.0043 | 0.1534 / 0.0086 | 0.0001 / 0.0007 | 0.0000 / 0.0000 |
+| cbspal_bufd | Y, Y_N | -0.1115 / -0.0142 | -0.0290 / -0.0043 | 0.1534 / 0.0087 | 0.0001 / 0.0007 | 0.0000 / 0.0000 |
 | cbspal_and2d | A, A_N | 0.1607 / 0.0531 | 0.0627 / 0.0006 | -0.0343 / 0.0053 | 0.0030 / 0.0006 | 0.0133 / 0.0000 |
 | cbspal_and2d | B, B_N | 0.4799 / 0.0528 | 0.1540 / 0.0143 | 0.0085 / -0.0021 | 0.0035 / 0.0000 | 0.0134 / 0.0000 |
 | cbspal_and2d | Y, Y_N | -0.0601 / -0.0044 | -0.0021 / -0.0075 | 0.2426 / 0.0085 | 0.0001 / 0.0007 | 0.0000 / 0.0000 |
-| cbspal_xor2d | A, A_N | 0.6531 / 0.0292 | 0.2730 / -0.0002 | -0.0243 / 0.0074 | 0.0063 / 0.0006 | 0.0267 / 0.0000 |
-| cbspal_xor2d | B, B_N | -0.0419 / 0.0366 | -0.0153 / 0.0115 | 0.0394 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0000 |
-| cbspal_xor2d | Y, Y_N | -0.0506 / -0.0042 | -0.0021 / -0.0075 | 0.2426 / 0.0086 | 0.0001 / 0.0007 | 0.0000 / 0.0000 |
+| cbspal_xor2d | A, A_N | 0.6531 / 0.0317 | 0.2730 / -0.0002 | -0.0243 / 0.0074 | 0.0063 / 0.0006 | 0.0267 / 0.0000 |
+| cbspal_xor2d | B, B_N | -0.0419 / 0.0347 | -0.0153 / 0.0114 | 0.0394 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0000 |
+| cbspal_xor2d | Y, Y_N | -0.0506 / -0.0044 | -0.0021 / -0.0075 | 0.2426 / 0.0086 | 0.0001 / 0.0007 | 0.0000 / 0.0000 |
 
 Summed over a cell's pairs, the differences to VNW, PC1 and PC3 fell from 0.182 to 0.018 fF (cbspal_bufd), from 0.511 to 0.039 fF (cbspal_and2d) and from 0.603 to 0.036 fF (cbspal_xor2d). cbspal_bufd meets the 0.02 fF of the template; the two-input cells do not and are listed. The crossing of Y and Y_N takes 0.017 fF of it in every cell.
 
@@ -137,10 +137,10 @@ The pairs alone were not enough for cbspal_and2d. A first signoff run on the wor
 Three changes came after the first run:
 
 - cbspal_bufd's input pair moved from level 12 to level 14. On level 12 its Metal1 ran beside the Metal1 of the outputs' crossing, and A had 0.317 fF to Y against 0.197 fF from A_N to Y_N. An input falling in T3 beside the high output takes that coupling times VDD^2 from PC1, so the difference showed in NED.
-- cbspal_and2d holds F at VSS while either output is high, with an nMOS from F to VSS gated by each output (XM4Y, XM4YN, beside the output's M6, 0.5 um each as first drawn and 0.30 um since the DIS study). In T3 the footer is off and the falling inputs of the conducting path pushed F to -0.42 V, so the off device over an inner node tied to F leaked from the high rail for AB = 01 and 10 only. The cell grew from 36 to 40 sites. cbspal_xor2d has the same dip of F, but in every vector exactly one path under the high rail leaks, so it keeps no clamp. The same clamps added to its extracted netlist (the pairs-only layout, run with `signoff sim`) raised its NED ratio at 1.25 MHz and ss from 0.086 to 0.098.
+- cbspal_and2d holds F at VSS while either output is high, with an nMOS from F to VSS gated by each output (XM4Y, XM4YN, beside the output's M6, 0.5 um each as first drawn and 0.30 um since the DIS study). In T3 the footer is off and the falling inputs of the conducting path pushed F to -0.42 V, so the off device over an inner node tied to F leaked from the high rail for AB = 01 and 10 only. The cell grew from 36 to 40 sites. The other two cells have the same clamps now (F clamps in every cell, below).
 - The outputs of the two-input cells rise at both ends of each network at mirror positions, so that the gates at the two ends of a chain see the same output beside them. With the inner rise in the gap beside the M6, A of cbspal_and2d had 0.54 fF to Y_N against 0.31 fF for A_N.
 
-The F clamps alone (second run on the working tree) brought cbspal_and2d to 0.142 and 0.145 at 1.25 MHz and 0.118 and 0.113 at 12.5 MHz (tt and ss); the rises at both ends did the rest. benches/study/footer_t3.py runs the extracted cell with return-to-zero inputs and prints the lowest F and inner node in T3 and the power-clock energy of each vector (12.5 MHz, 2026-12-20):
+The F clamps alone (second run on the working tree) brought cbspal_and2d to 0.142 and 0.145 at 1.25 MHz and 0.118 and 0.113 at 12.5 MHz (tt and ss); the rises at both ends did the rest. benches/study/footer_t3.py runs the extracted cell with return-to-zero inputs and prints the lowest F and inner node in T3 and the power-clock energy of each vector (12.5 MHz, 2026-12-20, and 2026-12-21 for cbspal_xor2d with its F clamps):
 
 | cell | corner | lowest F, V | lowest inner node, V | E_clock by AB = 00, 01, 10, 11, fJ |
 | --- | --- | --- | --- | --- |
@@ -152,10 +152,14 @@ The F clamps alone (second run on the working tree) brought cbspal_and2d to 0.14
 | cbspal_xor2d, commit 3230886 | ss | -0.360 to -0.363 | -0.371 to -0.373 | 38.6, 37.2, 38.5, 36.2 |
 | cbspal_and2d, this commit | tt | -0.006 | -0.142 to -0.166 | 35.7, 36.2, 33.3, 35.1 |
 | cbspal_and2d, this commit | ss | -0.007 to -0.008 | -0.129 to -0.146 | 30.6, 31.0, 28.6, 30.1 |
-| cbspal_xor2d, this commit | tt | -0.425 to -0.428 | -0.433 to -0.436 | 44.9, 45.4, 44.6, 44.1 |
-| cbspal_xor2d, this commit | ss | -0.369 to -0.375 | -0.380 to -0.386 | 34.9, 35.1, 34.8, 34.1 |
+| cbspal_xor2d, this commit | tt | -0.006 | -0.141 to -0.157 | 35.6, 35.0, 35.8, 33.8 |
+| cbspal_xor2d, this commit | ss | -0.007 to -0.008 | -0.127 to -0.142 | 30.5, 30.1, 30.6, 29.1 |
 
 With the clamps the inner nodes still fall to about -0.15 V, because the lower device of a path turns off while its gate is still falling. On the cells of commit 3230886 AB = 10 cost 2.5 to 3 fJ more than the others. In this commit (levels beside DIS cleared, M6 and clamps at 0.30 um, DIS at 1.2 V, the deck driving DIS at the library's swing) it costs 1.5 to 2.9 fJ less. `besize pairs` also prints each input's coupling to Y and Y_N, which has no limit in the template but enters E through the falling inputs. In cbspal_and2d the sums over the inputs that are high with the high output are now 0.595, 0.601, 0.546 and 0.570 fF for AB = 00, 01, 10 and 11, against 0.319, 0.325, 0.545 and 0.507 fF before the rises moved.
+
+### F clamps in every cell
+
+Every CBSPAL cell holds F at VSS while either output is high, with an nMOS from F to VSS gated by each output (XM4Y, XM4YN, 0.30 um, sharing a diffusion with the output's M6). Once PC3 has turned the footer off in T2, the low output is held at VSS through its conducting network and the clamp of the rising output. Without a clamp it floats, and the rising PC1 and high rail pull it up through the latch. A cbspal_bufd drawn without clamps, loaded by the inputs of a cbspal_and2d and 5 fF of wire, left its low output at 0.5 to 0.8 V through T2 and T3 at ss and 125 MHz, where the devices of the next stage that it gates partly conduct while that stage's rising rail charges. The energy benches therefore drive their return-to-zero inputs from a real cbspal_bufd (Benches). The clamps cost cbspal_xor2d four sites (36 to 40) and cbspal_bufd none. In cbspal_xor2d they also end the dip of F in T3. benches/study/footer_t3.py gives its power-clock energy at 12.5 MHz as 33.8 to 35.8 fJ at tt and 29.1 to 30.6 fJ at ss with the clamps, against 44.1 to 45.4 and 34.1 to 35.1 fJ without them (2026-12-20).
 
 ## Rail capacitance and NED
 
@@ -207,7 +211,7 @@ DIS stays on level 5, and both levels beside it hold no Metal2 ("Row template").
 | cbspal_and2d | 8.73 fF | 4.31 fF | 4.20 / 1.34 fF | 2.77 / 0.50 fF |
 | cbspal_xor2d | 7.58 fF | 3.99 fF | 3.82 / 1.26 fF | 1.94 / 0.36 fF |
 
-What is left to PC3 is the track two levels away and the crossing of the footer's riser under DIS. With M6 at 0.30 um the cells carry 1.97, 4.21 and 3.89 fF.
+What is left to PC3 is the track two levels away and the crossing of the footer's riser under DIS. With M6 at 0.30 um and the F clamps of every cell, the cells carry 1.97, 4.21 and 4.21 fF (`besize pairs` on the layout of this commit, 2026-12-21).
 
 ### Swing study
 
@@ -267,11 +271,11 @@ The four M6 on the inner nodes of each two-input cell stay. Without them (output
 
 ## Findings
 
-- Every NED-ratio row is met at tt and ss: 0.005 to 0.070 for cbspal_bufd, 0.041 to 0.077 for cbspal_and2d and 0.027 to 0.052 for cbspal_xor2d. With DIS at VDD, M6 at 0.50 um and the levels beside DIS occupied (commit 3230886) they were 0.002 to 0.015, 0.054 to 0.080 and 0.061 to 0.086. The bufd row at 125 MHz and ss rose from 0.002 to 0.070, where a 1.2 V pulse on 0.30 um M6 leaves up to 0.026 V on a rail after T1 (at 1.5 V the study gives 0.015 with 0.007 V left). cbspal_xor2d improved at every point, to about half at 1.25 and 12.5 MHz. The DIS study gives it the same NED ratios at 3.3 V, so the gain comes with the layout of this commit rather than with the swing.
-- Every delay row is met. The slowest is cbspal_and2d at 125 MHz and ss, 0.338 ns, down from 0.432 ns.
-- E_dis is now 10.4 to 11.5 fJ a cycle in cbspal_bufd and 23.1 to 29.0 fJ in the two-input cells, against 48.6 to 161.2 fJ with DIS at VDD. cbspal_bufd meets its energy-ratio rows at 1.25 and 12.5 MHz at both corners (0.37 to 0.49) and misses at 125 MHz (0.68 and 0.84), where E - E_dis alone is 28 to 29 fJ. The two-input cells stand at 1.00 to 1.76, and E - E_dis alone is 0.51 to 1.24 of the reference's mean, so no DIS swing can bring them to 0.5.
+- Every NED-ratio row is met at tt and ss, with the return-to-zero inputs from a real cbspal_bufd: 0.010 to 0.077 for cbspal_bufd, 0.050 to 0.082 for cbspal_and2d and 0.029 to 0.062 for cbspal_xor2d. With DIS at VDD, M6 at 0.50 um, the levels beside DIS occupied and behavioural return-to-zero inputs (commit 3230886) they were 0.002 to 0.015, 0.054 to 0.080 and 0.061 to 0.086. The highest is cbspal_bufd at 125 MHz and ss, where a 1.2 V pulse on 0.30 um M6 leaves up to 0.029 V on a rail after T1.
+- Every delay row is met. The slowest is cbspal_xor2d at 125 MHz and ss, 0.341 ns.
+- E_dis is 10.4 to 11.5 fJ a cycle in cbspal_bufd and 24.7 to 29.0 fJ in the two-input cells, against 48.6 to 161.2 fJ with DIS at VDD. cbspal_bufd meets its energy-ratio rows at 1.25 and 12.5 MHz at both corners (0.35 to 0.48) and misses at 125 MHz (0.71 and 0.91), where E - E_dis alone is 30 to 32 fJ. The two-input cells stand at 0.98 to 1.71, and E - E_dis alone is 0.51 to 1.18 of the reference's mean, so no DIS swing can bring them to 0.5.
 - The forward bias of a rail over its island is unchanged by the swing, 0.29 to 0.61 V.
-- ngspice's noise is small beside these figures. The four repeats of each cbspal_bufd transition differ by at most 0.04 fJ.
+- ngspice's noise is small beside these figures. The four repeats of each cbspal_bufd transition differ by at most 0.03 fJ.
 
 ## Checks of the energy integral and the delay
 
@@ -295,9 +299,9 @@ The faults check of the same signoff run gave:
 
 | fault | row or command | clean, tt / ss | with the fault, tt / ss | verdict |
 | --- | --- | --- | --- | --- |
-| no_m6_bufd | bufd_ned_ratio_12m5 | 0.008 / 0.005 | 0.547 / 0.522 | caught |
-| no_m6_xor2d | xor2d_ned_ratio_12m5 | 0.027 / 0.027 | 0.038 / 0.038 | missed, listed |
-| ecrl_and2d_ned | and2d_ned_ratio_12m5 | 0.065 / 0.063 | 0.403 / 0.380 | caught |
+| no_m6_bufd | bufd_ned_ratio_12m5 | 0.011 / 0.010 | 0.580 / 0.529 | caught |
+| no_m6_xor2d | xor2d_ned_ratio_12m5 | 0.053 / 0.050 | 0.049 / 0.046 | missed, listed |
+| ecrl_and2d_ned | and2d_ned_ratio_12m5 | 0.074 / 0.072 | 0.406 / 0.384 | caught |
 | ecrl_and2d_sym | besize symcheck cbspal_and2d | passes | exits 1 on rule 1 | caught |
 
-Without the M6 on Y, the residue on Y of cbspal_xor2d drains through an on device into an inner node's M6 while the inputs rise in T1, as the plan expects, and NED moves by less than the row allows. The case stays in and is listed (``cbspal:faults:no_m6_xor2d``). symcheck's rule 4 refuses both M6 faults on the schematic.
+Without the M6 on Y, the residue on Y of cbspal_xor2d drains through an on device into an inner node's M6 while the inputs rise in T1, as the plan expects, and NED stays well under the row (it even falls a little). The case stays in and is listed (``cbspal:faults:no_m6_xor2d``). symcheck's rule 4 refuses both M6 faults on the schematic.

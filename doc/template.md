@@ -79,9 +79,9 @@ cbspal_and2d and cbspal_xor2d share one floorplan, drawn by besize/dualrail.py f
 | --- | --- |
 | M6 of the inner nodes of PDN-1 | N1, VSS, N2 |
 | PDN-1 | Y, N1, F, N2, Y |
-| M6 of Y, with the F clamp gated by Y where the cell has one | Y, VSS (, F) |
+| M6 of Y and the F clamp gated by Y | Y, VSS, F |
 | M3 | F, VSS, F |
-| M6 of Y_N, with the F clamp gated by Y_N | (F,) VSS, Y_N |
+| F clamp gated by Y_N and M6 of Y_N | F, VSS, Y_N |
 | PDN-2 | Y_N, inner, F, inner, Y_N |
 | M6 of the inner nodes of PDN-2 | inner, VSS, inner |
 
@@ -99,7 +99,7 @@ The latch and its island sit over the three middle devices, so that no data gate
 | 12, 13 | A and A_N: pin row and cross row |
 | 14, 15 | B and B_N: cross row and pin row |
 
-cbspal_and2d holds an F clamp gated by each output, which widens it to 40 sites ("Energy, balance and delay of the CBSPAL cells", section Rail pairs and the F clamp). cbspal_xor2d has none and stays at 36 sites.
+Both cells hold an F clamp gated by each output beside its M6, and both are 40 sites wide ("Energy, balance and delay of the CBSPAL cells", section Rail pairs and the F clamp).
 
 Each output rises at both ends of its network, 0.08 um off the end strip away from the end gate, up to its pin row, where the two rises join on Metal2, and jogs from the inner rise under its latch device into the drain. The gate of its F clamp rises straight into the jog. The data gates at the two ends of a network then have the same output beside them. With a rise only at the inner end, A of cbspal_and2d (a gate at the outer end) had 0.14 fF more to VSS than A_N (a gate at the inner end). With the inner rise in the gap beside the M6 and a second rise outside the island, A had 0.54 fF to Y_N against 0.31 fF for A_N.
 
@@ -109,16 +109,16 @@ The two rails of a pair are drawn as mirror images about the cell's centre, and 
 
 Two rails that change sides must cross once, and the crossing is the one place where they are not mirror images. The first rail runs on Metal1 from its pin, over the second pin, to a Via1 past the centre (0.72 um for the outputs, 1.2 um for the inputs), and the second runs on Metal2 across the centre on the cross row. The outputs' crossing lies over the latch, between their pin row on level 10 and the gate bars. Their pins take their Via1 themselves (the first with its Metal2 ends along the row, the second with them up and down), which leaves only 0.235 um of the pin row open between PC1 and the crossing. The input pins are joined to a Via1 0.72 um from the centre on Metal1.
 
-Each gate rises to its pair's pin row or cross row. Where one rail has more gates on one row than the other, a riser of the other goes on past its via, so that both rails carry risers of equal heights. The latch keeps its gate bars 0.185 um from the output pins (M1.b), which took 0.02 um more between the latch devices and the island's tie. In cbspal_bufd the input gates must rise outside the latch, so its PDN devices sit outside their M6. The cell was first drawn at 22 sites for that. Each CBSPAL recipe now gives a range of site counts and is drawn on the fewest even count that holds it, and cbspal_bufd holds 20, where its island again sets the width. Its input pair has no crossing and sits on level 14, two levels above the outputs' crossing. On level 12, A had 0.317 fF to Y against 0.197 fF from A_N to Y_N, because A's Metal1 ran beside the Metal1 of Y's crossing; on level 14 the two are 0.062 and 0.048 fF.
+Each gate rises to its pair's pin row or cross row. Where one rail has more gates on one row than the other, a riser of the other goes on past its via, so that both rails carry risers of equal heights. The latch keeps its gate bars 0.185 um from the output pins (M1.b), which took 0.02 um more between the latch devices and the island's tie. In cbspal_bufd the input gates must rise outside the latch, so its PDN devices sit outside their M6 and F clamps, which share a diffusion as in the two-input cells. The cell was first drawn at 22 sites for that. Each CBSPAL recipe now gives a range of site counts and is drawn on the fewest even count that holds it, and cbspal_bufd holds 20, where its island and its nMOS row with the F clamps both set the width. Its input pair has no crossing and sits on level 14, two levels above the outputs' crossing. On level 12, A had 0.317 fF to Y against 0.197 fF from A_N to Y_N, because A's Metal1 ran beside the Metal1 of Y's crossing; on level 14 the two are 0.062 and 0.048 fF.
 
 The LEF gives each signal pin as the Metal2 that its Via1 reach, on the pin row and the cross row. The Metal1 of a pin, which runs under the clock tracks in the risers and beside the other pin of the pair, is an obstruction. With the Metal1 as the pin, the router of addround4 dropped Via1 on the input risers under DIS1 and shorted p[0] to p[3] to it.
 
-`besize pairs CELL` checks the extracted cell. The figures of this layout (run of 2026-12-20, `signoff extract` of the layout of this commit) are:
+`besize pairs CELL` checks the extracted cell. The figures of this layout (run of 2026-12-21, `signoff extract` of the layout of this commit) are:
 
 | cell | VNW, PC1 and PC3, summed | largest to VSS | largest to DIS |
 | --- | --- | --- | --- |
 | cbspal_bufd | 0.0182 fF | 0.014 fF | 0.0000 fF |
 | cbspal_and2d | 0.0396 fF | 0.048 fF | 0.0020 fF |
-| cbspal_xor2d | 0.0365 fF | 0.037 fF | 0.0000 fF |
+| cbspal_xor2d | 0.0364 fF | 0.035 fF | 0.0000 fF |
 
 cbspal_bufd meets the summed row, and the two-input cells miss it and are listed in signoff/pending. The outputs' crossing alone takes 0.017 fF of it in every cell. It sits just above the island, where Metal1 of Y and Metal2 of Y_N see the NWell on PC1 at different heights. In cbspal_and2d, A and B have a gate at the outer end of a network where A_N and B_N have theirs at the inner end. The tops of the two AND paths under Y_N are A and A_N, and the tops of those under Y are B and B_N, so no order of the SyAL paths avoids it.

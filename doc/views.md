@@ -42,5 +42,5 @@ signoff does not simulate constraints of a cell with `vectors`, so `besize setup
 ## Findings
 
 - At ss, a PC1 ramp of 0.4 ns or less with 40 fF on the rising rail of cbspal_and2d or cbspal_xor2d let the other rail's pMOS beat the series pull-down (two 1 um nMOS against a 2 um pMOS), and the latch settled wrong (Y_N held at 2.3 V). That was measured with the latch well on VNW and has not been repeated on the island. The two-input cells keep max_capacitance 0.03 pF, and their tables stop there.
-- With DIS at VDD the hold search at 125 MHz reached the start of T3 without a violation in 32 of the 40 hold cases, because a rail that changed there cost less than twice the mean energy. With DIS at 1.2 V the mean energy is about half as large, so twice the mean is reached sooner, and hold at 125 MHz now lies between -1.25 and +0.16 ns (`besize setuphold`, 2026-12-20, on the views of this commit). Three hold cases, at -0.031 and +0.031 ns, are listed misses, because 30 % of so small a value moves the edge by 0.01 ns.
-- Setup at 125 MHz lies between +0.016 and +0.33 ns at tt and between -0.047 and +0.33 ns at ss. Seven setup cases of the two-input cells are within one or two bisection steps of 0, so 30 % short lies in the same step, and they are listed misses too.
+- With DIS at VDD the hold search at 125 MHz reached the start of T3 without a violation in 32 of the 40 hold cases, because a rail that changed there cost less than twice the mean energy. With DIS at 1.2 V the mean energy is about half as large, so twice the mean is reached sooner, and hold at 125 MHz now lies between -0.44 and +0.16 ns (`besize setuphold`, 2026-12-21, on the views of this commit). Three hold cases, at -0.063 and 0 ns, are listed misses, because 30 % of so small a value moves the edge by 0.02 ns or less.
+- Setup at 125 MHz lies between +0.016 and +0.30 ns at tt and between -0.047 and +0.30 ns at ss. Seven setup cases of the two-input cells are within three bisection steps of 0, so 30 % short lies in the same step, and they are listed misses too.

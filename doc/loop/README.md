@@ -23,11 +23,11 @@ The result is the feasible step of least drawn area, gate area breaking ties, or
 
 The recipes draw any finger width from 0.30 um up to the row's limit and take the fewest even sites that hold the drawing. Their finger counts are limited as follows, and a set or step that a recipe can't draw is recorded as such, never skipped.
 
-- The PDN devices and every M6 take one finger each. In the two-input cells they sit in chains that share their diffusions, and the cbspal_bufd recipe names the two strips of each.
+- The PDN devices and every M6 take one finger each. In the two-input cells they sit in chains that share their diffusions, and the cbspal_bufd recipe names the two strips of each PDN device.
 - The footer sits on the cell's axis and takes an even finger count, so that both networks see the same strips beside it.
 - A single latch finger leaves the cross-coupling drop off the gate bar. With three or four fingers the inputs' risers run into the latch wiring.
 - A latch finger narrower than 0.70 um ends at the top of a 0.70 um finger instead of starting at the row's pMOS edge, which keeps its gate bar clear of the PC1 vias to their track.
-- In cbspal_and2d each output's M6 shares its diffusion with the F clamp beside it, so the loop gives the clamps the width of the discharge group.
+- In every CBSPAL cell each output's M6 shares its diffusion with the F clamp beside it, so the loop gives the clamps the width of the discharge group. The runs below are of cells drawn before cbspal_bufd and cbspal_xor2d had clamps.
 
 ## Runs
 
