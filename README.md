@@ -31,7 +31,7 @@ The flow needs these tools on PATH, as they are on the project's machines: Magic
 | `make lib` | draws every cell into build/gds, then `besize lib --corners tt,ss` extracts and characterises them and writes build/lib, build/verilog and build/lef, then `make block` places, routes and streams addround4 into build/block |
 | `make check` | runs the unit tests, extracts the CBSPAL cells and runs `besize symcheck` and `besize pairs` on each, runs `besize setuphold --corners tt,ss`, then `signoff run signoff/cbspal.toml`, then prints signoff/pending |
 
-`besize draw [CELL ...]` and `besize lib [CELL ...] [--corners tt,ss] [--jobs N]` are the steps behind `make lib`, and `besize lef [CELL ...]` writes the LEF alone. `besize lib` characterises on the netlists of `signoff extract`, with one ngspice run per core, and writes the Liberty file of each corner, one Verilog model per cell and the LEF ("Liberty and Verilog views" in doc/). `besize setuphold` runs each CBSPAL cell at its Liberty setup and hold and 30 % short of them, and exits 1 unless each case works at the value and is disturbed short of it, or is listed in signoff/pending. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks and that its devices match (rule 4: M1 and M2 alike, every PDN device alike, one M6 on each output, an M6 on every inner node or on none, all M6 alike), on its schematic and on the netlist that `signoff extract` writes, and exits 1 when any rule fails. `besize pairs CELL [--netlist PATH]` sums the C lines of the extracted netlist (build/extracted/CELL.spice) from each rail of the pairs A, A_N, B, B_N and Y, Y_N to VSS, VNW, PC1, PC3 and DIS, counting a floating well as VNW, prints the load of DIS by neighbour, and exits 1 when a netlist has no capacitance on DIS or when the differences to VNW, PC1 and PC3 summed over the pairs exceed 0.02 fF or one pair's difference to VSS or DIS exceeds 0.1 fF. `besize cell CELL [--corner tt] [--pc 12.5MHz] [--load 10f]` draws a CBSPAL cell, runs the kit's run_drc.py on it between two taps, extracts it and runs its energy bench at one frequency, then prints the energy of every transition with NED, NSD, delay and area and writes build/cell/CELL/report.json. The benches themselves (benches/energy_*.sp) run under `signoff run`, which judges the specification's rows at tt and ss. After a signoff run, `build/venv/bin/python benches/energy_report.py build/signoff/cbspal --name "..."` rewrites the table and plot of "Energy, balance and delay of the CBSPAL cells". `besize loop CELL [--objective area|energy] [--max-ned-ratio 0.1] [--max-e-ratio R] [--max-fwd-v V] [--corners tt,ss] [--budget 40] [--jobs N]` sizes the latch, PDN, footer and M6 finger widths of a CBSPAL cell with COBYLA under its NED-ratio and delay rows, on each set of finger counts that the recipe draws, least drawn area first. Each step is drawn, checked by the kit's DRC, extracted and benched in its own folder under build/run/loop, and a step that an earlier run left whole there is read back instead of run again. The command rewrites the schematic's widths and doc/loop/CELL.md ("Sizing loop" in doc/loop). `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss, among them benches/study/dis_swing.py, the DIS swing study that writes build/run/study/dis/dis_study.md (committed as doc/dis_study.md), and benches/study/footer_t3.py, which prints the lowest footer node F and inner node in T3 and the power-clock energy of each vector of a two-input cell with return-to-zero inputs. After `make lib`, `build/venv/bin/python benches/study/one_site_fill.py` runs the kit's DRC on one-site fills between cells, the reason there is none ("Row template"). The committed LEF, Liberty and Verilog views in lib/ must equal the ones just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef, build/lib/*.lib to lib/liberty and build/verilog/*.v to lib/verilog. `build/venv/bin/python benches/kit_comparison.py` rewrites the table of "hv_inv_x1 against the kit's sg13g2_inv_1" from the committed Liberty files.
+`besize draw [CELL ...]` and `besize lib [CELL ...] [--corners tt,ss] [--jobs N]` are the steps behind `make lib`, and `besize lef [CELL ...]` writes the LEF alone. `besize lib` characterises on the netlists of `signoff extract`, with one ngspice run per core, and writes the Liberty file of each corner, one Verilog model per cell and the LEF ("Liberty and Verilog views" in doc/). `python -m besize.resolve CELL [--corner tt] [--pc 125MHz]` runs a CBSPAL cell on the four-phase clock with each load of its Liberty tables on one rail, up to the rail's max_capacitance, and a bare rail or the least load on the other, through every transition between vectors of opposite output, and prints each cycle whose rails are on the wrong side of VDD/2 in mid T3; signoff runs it at tt and ss as the benches loads_bufd, loads_and2d and loads_xor2d. `besize setuphold` runs each CBSPAL cell at its Liberty setup and hold and 30 % short of them, and exits 1 unless each case works at the value and is disturbed short of it, or is listed in signoff/pending. `besize symcheck CELL` checks the on/off patterns of a CBSPAL cell's pull-down networks and that its devices match (rule 4: M1 and M2 alike, every PDN device alike, one M6 on each output, an M6 on every inner node or on none, all M6 alike), on its schematic and on the netlist that `signoff extract` writes, and exits 1 when any rule fails. `besize pairs CELL [--netlist PATH]` sums the C lines of the extracted netlist (build/extracted/CELL.spice) from each rail of the pairs A, A_N, B, B_N and Y, Y_N to VSS, VNW, PC1, PC3 and DIS, counting a floating well as VNW, prints the load of DIS by neighbour, and exits 1 when a netlist has no capacitance on DIS or when the differences to VNW, PC1 and PC3 summed over the pairs exceed 0.02 fF or one pair's difference to VSS or DIS exceeds 0.1 fF. `besize cell CELL [--corner tt] [--pc 12.5MHz] [--load 10f]` draws a CBSPAL cell, runs the kit's run_drc.py on it between two taps, extracts it and runs its energy bench at one frequency, then prints the energy of every transition with NED, NSD, delay and area and writes build/cell/CELL/report.json. The benches themselves (benches/energy_*.sp) run under `signoff run`, which judges the specification's rows at tt and ss. After a signoff run, `build/venv/bin/python benches/energy_report.py build/signoff/cbspal --name "..."` rewrites the table and plot of "Energy, balance and delay of the CBSPAL cells". `besize loop CELL [--objective area|energy] [--max-ned-ratio 0.1] [--max-e-ratio R] [--max-fwd-v V] [--corners tt,ss] [--budget 40] [--jobs N]` sizes the latch, PDN, footer and M6 finger widths of a CBSPAL cell with COBYLA under its NED-ratio and delay rows, on each set of finger counts that the recipe draws, least drawn area first. Each step is drawn, checked by the kit's DRC, extracted and benched in its own folder under build/run/loop, and a step that an earlier run left whole there is read back instead of run again. The command rewrites the schematic's widths and doc/loop/CELL.md ("Sizing loop" in doc/loop). `make extract CELL=...` draws and extracts one cell, as the planted faults do, and `make study` runs the study decks in benches/study at tt and ss, among them benches/study/dis_swing.py, the DIS swing study that writes build/run/study/dis/dis_study.md (committed as doc/dis_study.md), and benches/study/footer_t3.py, which prints the lowest footer node F and inner node in T3 and the power-clock energy of each vector of a two-input cell with return-to-zero inputs. After `make lib`, `build/venv/bin/python benches/study/one_site_fill.py` runs the kit's DRC on one-site fills between cells, the reason there is none ("Row template"). The committed LEF, Liberty and Verilog views in lib/ must equal the ones just built, and signoff checks that. After a change to a cell, run `make lib` and copy build/lef/cbspal_hv.lef to lib/lef, build/lib/*.lib to lib/liberty and build/verilog/*.v to lib/verilog. `build/venv/bin/python benches/kit_comparison.py` rewrites the table of "hv_inv_x1 against the kit's sg13g2_inv_1" from the committed Liberty files.
 
 CI runs .ci/run, which checks that the tools are present and then runs `make lib` and `make check`.
 

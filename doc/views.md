@@ -31,6 +31,12 @@ The data pins carry `setup_rising` and `hold_falling` arcs. They are found by bi
 
 The Verilog model evaluates on the rising edge of PC1 unless DIS is high, and clears both rails on the falling edge of PC1 and on the rising edge of DIS. Its specify delays and limits are the Liberty figures of the tt library at the 125 MHz point (PC1 slew 1.2 ns, 10 fF, data slew 0.06 ns), the worse of rise and fall for a limit.
 
+## Loads on the four-phase clock
+
+The tables are characterised with PC3 held high through the PC1 edge, as their `when` states. On the library's four-phase clock PC3 falls while PC1 rises, so the footer that holds the pre-resolved low rail turns off while the latch is still resolving. A rail loaded far more than its partner is then still low, and the bare rail, pulled up by its own latch device, can take the latch. `python -m besize.resolve` (the signoff benches loads_bufd, loads_and2d and loads_xor2d) runs each CBSPAL cell on the four-phase clock at 125 MHz, with each load of its rising-edge tables up to the rail's max_capacitance on one rail and a bare rail or the least load (2 fF) on the other, the two side states of the tables. Every transition between vectors of opposite output runs once, and a cycle is wrong when, in mid T3, the rail that should be high is not above VDD/2 or the other is not below it. The rows bufd_loads_125m, and2d_loads_125m and xor2d_loads_125m allow no wrong cycle.
+
+With the present tables every cell resolves right at tt, and at ss it resolves the wrong way at the largest load of its tables, 50 fF on cbspal_bufd and 30 fF on the two-input cells (signoff/pending).
+
 ## Static cells
 
 hv_inv_x1 has the usual combinational arc, internal power from VNW less the load's CV² and less leakage, pin capacitance and leakage per state. The tap has area only, with dont_touch and dont_use.
