@@ -20,9 +20,11 @@ NGSPICE_MINUTES = 20
 SHARE = 0.6
 SLEWS_NS = (0.06, 0.24, 1.2, 6.0, 24.0, 120.0)
 LOADS_PF = (0.002, 0.005, 0.01, 0.02, 0.05)
-# At ss a PC1 ramp of 0.4 ns or less with 40 fF on the rising rail lets the other rail's pMOS beat the
-# series pull-down of a two-input cell, and the latch settles wrong, so those cells stop at 30 fF.
-LOADS_PAIR_PF = (0.002, 0.005, 0.01, 0.02, 0.03)
+# On the four-phase clock PC3 turns the footer off while PC1 rises. At ss a rail loaded past these
+# with the other rail bare is still low when that happens, and the bare rail takes the latch
+# (python -m besize.resolve), so the CBSPAL tables stop here.
+LOADS_BUFD_PF = (0.002, 0.005, 0.01, 0.02, 0.03)
+LOADS_PAIR_PF = (0.002, 0.005, 0.01, 0.02, 0.025)
 EDGE_NS = 0.1  # DIS, PC3 and data edges of the CBSPAL benches
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17"
 
@@ -83,7 +85,9 @@ def cores():
 
 def loads(cell):
     spec = CELLS[cell]
-    return LOADS_PAIR_PF if isinstance(spec, Cbspal) and len(spec.pairs) > 1 else LOADS_PF
+    if not isinstance(spec, Cbspal):
+        return LOADS_PF
+    return LOADS_PAIR_PF if len(spec.pairs) > 1 else LOADS_BUFD_PF
 
 
 def evaluate(expression, vector):

@@ -21,7 +21,6 @@ RUN_DIR = Path("build/run/resolve")
 OUTPUTS = ("Y", "Y_N")
 EDGE = 0.1e-9  # data edges at the start of T1
 STEPS = 4000  # per period, as in every transient bench
-DEFAULT_HZ = 125e6
 
 
 class ResolveError(CellError):

@@ -298,3 +298,8 @@ Findings since the fourth review
      - Serious
      - F clamps in every CBSPAL cell.
      - The energy benches' real previous stage.
+   * - Liberty loads on the four-phase clock
+     - At ss, 50 fF on cbspal_bufd or 30 fF on a two-input cell beside a bare rail resolved wrong.
+     - Serious
+     - Tables stop at 30 and 25 fF.
+     - The loads benches.

@@ -39,9 +39,9 @@ def test_leakage_states_name_every_pin():
     assert [name for name, _ in C.leakage_states("hv_inv_x1")] == ["A", "!A"]
 
 
-def test_two_input_cells_stop_at_their_load():
-    assert C.loads("cbspal_xor2d")[-1] == 0.03
-    assert C.loads("cbspal_bufd")[-1] == 0.05
+def test_cbspal_cells_stop_at_the_load_they_resolve_at_ss():
+    assert C.loads("cbspal_xor2d")[-1] == C.loads("cbspal_and2d")[-1] == 0.025
+    assert C.loads("cbspal_bufd")[-1] == 0.03
     assert C.loads("hv_inv_x1") == C.LOADS_PF
 
 

@@ -36,7 +36,8 @@ def bufd_found(first, second):
                                                            "A_N/rise": 2.4e-15, "A_N/fall": 2.6e-15}}}
     for rail in ("Y", "Y_N"):
         for other, scale in ((0.0, first), (2e-15, second)):
-            found[C.Job("cbspal_bufd", "tt", "arcs", rail, (("A", 1), ("A_N", 0)), other)] = arcs_result(scale)
+            found[C.Job("cbspal_bufd", "tt", "arcs", rail, (("A", 1), ("A_N", 0)), other)] = \
+                arcs_result(scale, C.loads("cbspal_bufd"))
     return found
 
 

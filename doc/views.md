@@ -19,7 +19,7 @@ A CBSPAL cell is modelled as two flip-flops clocked by PC1, one per rail, with n
 | cbspal_and2d | A&B | A_N\|B_N |
 | cbspal_xor2d | (A&B_N)\|(A_N&B) | (A&B)\|(A_N&B_N) |
 
-Each rail has a `rising_edge` arc and a `clear` arc from PC1, both with `when : "PC3&!DIS"`. The tables index the PC1 slew from 0.06 to 120 ns and the load from 2 to 50 fF (30 fF for the two-input cells, see below). A delay is the slowest over every input vector that makes that rail rise and over the two side states of the other rail (no load and 2 fF), which is how signoff's arcs check picks its worst case. A rising rail's slew is taken over its swing from the value at the start of the PC1 edge to VDD. A falling rail never reaches 0 V by itself: it follows PC1 down until the drain junction of its latch device into the island on PC1 conducts, and then creeps down through that junction, from about 0.5 V 2 ns after PC1 reaches 0 to 0.43 V 4.6 ns after (cbspal_bufd, tt, 50 fF). Its slew is therefore taken over the swing that ends one vector step (2 ns, `step_ns` in signoff/cbspal.toml) and half a ramp after PC1 reaches 0, which is where signoff's arcs read it.
+Each rail has a `rising_edge` arc and a `clear` arc from PC1, both with `when : "PC3&!DIS"`. The tables index the PC1 slew from 0.06 to 120 ns and the load from 2 fF to 30 fF on cbspal_bufd and to 25 fF on the two-input cells, the largest loads at which each cell resolves right on the four-phase clock (Loads on the four-phase clock). A delay is the slowest over every input vector that makes that rail rise and over the two side states of the other rail (no load and 2 fF), which is how signoff's arcs check picks its worst case. A rising rail's slew is taken over its swing from the value at the start of the PC1 edge to VDD. A falling rail never reaches 0 V by itself: it follows PC1 down until the drain junction of its latch device into the island on PC1 conducts, and then creeps down through that junction, from about 0.5 V 2 ns after PC1 reaches 0 to 0.43 V 4.6 ns after (cbspal_bufd, tt, 50 fF, a load its tables held before they stopped at 30 fF). Its slew is therefore taken over the swing that ends one vector step (2 ns, `step_ns` in signoff/cbspal.toml) and half a ramp after PC1 reaches 0, which is where signoff's arcs read it.
 
 Internal power is the energy that VNW gives while the rail rises (rise_power) and falls (fall_power), as Liberty counts a cell's internal energy from its supply pins. The energy that the power clock delivers and recovers flows through PC1, whose pin capacitance (charge over swing at the least load, rise and fall separately) includes the rail it charges. Liberty can't express the recovery of a power-clock generator, so the cycle energy of the specification stays with the energy benches ("Energy, balance and delay of the CBSPAL cells").
 
@@ -35,7 +35,7 @@ The Verilog model evaluates on the rising edge of PC1 unless DIS is high, and cl
 
 The tables are characterised with PC3 held high through the PC1 edge, as their `when` states. On the library's four-phase clock PC3 falls while PC1 rises, so the footer that holds the pre-resolved low rail turns off while the latch is still resolving. A rail loaded far more than its partner is then still low, and the bare rail, pulled up by its own latch device, can take the latch. `python -m besize.resolve` (the signoff benches loads_bufd, loads_and2d and loads_xor2d) runs each CBSPAL cell on the four-phase clock at 125 MHz, with each load of its rising-edge tables up to the rail's max_capacitance on one rail and a bare rail or the least load (2 fF) on the other, the two side states of the tables. Every transition between vectors of opposite output runs once, and a cycle is wrong when, in mid T3, the rail that should be high is not above VDD/2 or the other is not below it. The rows bufd_loads_125m, and2d_loads_125m and xor2d_loads_125m allow no wrong cycle.
 
-With the present tables every cell resolves right at tt, and at ss it resolves the wrong way at the largest load of its tables, 50 fF on cbspal_bufd and 30 fF on the two-input cells (signoff/pending).
+Each table stops at the largest load at which its cell resolves right at ss with the other rail bare, and max_capacitance is that load in both libraries: 30 fF on cbspal_bufd, where 35 fF resolves the wrong way, and 25 fF on the two-input cells, where 30 fF does. At tt the cells resolve right up to 50 fF and 30 fF. A pair loaded alike resolves right well beyond these loads, at ss up to 50 fF on cbspal_bufd and 40 fF on the two-input cells with 5 % between its rails, which is how the block loads its pairs, but Liberty has no limit on the difference of two pins. The loads off the grid of the tables (35 fF, the tt limits and the pairs loaded alike) come from our runs of a draft of this deck on the extracted cells of this commit, 2026-12-21.
 
 ## Static cells
 
@@ -47,6 +47,6 @@ signoff does not simulate constraints of a cell with `vectors`, so `besize setup
 
 ## Findings
 
-- At ss, a PC1 ramp of 0.4 ns or less with 40 fF on the rising rail of cbspal_and2d or cbspal_xor2d let the other rail's pMOS beat the series pull-down (two 1 um nMOS against a 2 um pMOS), and the latch settled wrong (Y_N held at 2.3 V). That was measured with the latch well on VNW and has not been repeated on the island. The two-input cells keep max_capacitance 0.03 pF, and their tables stop there.
+- The tables are characterised with PC3 held high through the PC1 edge. On the four-phase clock at 125 MHz, a pair with the largest load of its tables on one rail and the other rail bare resolves right in every CBSPAL cell at tt and ss, because max_capacitance is now 0.03 pF on cbspal_bufd and 0.025 pF on the two-input cells. With 50 fF and 30 fF, the limits before, it resolved the wrong way at ss in every cell.
 - With DIS at VDD the hold search at 125 MHz reached the start of T3 without a violation in 32 of the 40 hold cases, because a rail that changed there cost less than twice the mean energy. With DIS at 1.2 V the mean energy is about half as large, so twice the mean is reached sooner, and hold at 125 MHz now lies between -0.44 and +0.16 ns (`besize setuphold`, 2026-12-21, on the views of this commit). Three hold cases, at -0.063 and 0 ns, are listed misses, because 30 % of so small a value moves the edge by 0.02 ns or less.
 - Setup at 125 MHz lies between +0.016 and +0.30 ns at tt and between -0.047 and +0.30 ns at ss. Seven setup cases of the two-input cells are within three bisection steps of 0, so 30 % short lies in the same step, and they are listed misses too.
