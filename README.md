@@ -16,7 +16,7 @@ A cell library on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos) f
 
 Rows are 17 pitches of 0.42 um, 7.14 um high. The latch of each CBSPAL cell sits in an NWell island of its own, tied to PC1. An F clamp gated by each output holds the footer node at VSS while that output is high, so that the low output stays at VSS through its network once PC3 has turned the footer off. PC1, PC3 and DIS run on Metal2 through every CBSPAL cell, with no Metal2 on the levels beside DIS.
 
-DIS pulses to 1.2 V once a period, in T1. Its charge is counted at VDD, because the lower swing is made from the same 3.3 V supply. 1.2 V is the lowest of the swings studied (3.3, 2.5, 1.8, 1.5 and 1.2 V) at which every CBSPAL cell keeps its NED-ratio, delay and output rows at tt and ss and at 1.25, 12.5 and 125 MHz, and at 1.2 V with its M6 at 0.30 um it cuts E_dis to about a quarter of its value at 3.3 V with 0.50 um M6 ("Energy, balance and delay of the CBSPAL cells", section DIS). The benches, the Liberty files, the Verilog models and signoff's levels all take it from `DIS_SWING` in besize/template.py. The row template is described in "Row template" (doc/), and the energy benches with their results in "Energy, balance and delay of the CBSPAL cells" (doc/). Everything not built yet, and every figure not met yet, is listed in signoff/pending.
+DIS pulses to 1.2 V once a period, in T1. Each stage runs on four phases of T/4: PC1 is low in T1, rises in T2, is high in T3 and falls in T4, PC3 is PC1 half a period later, and DIS rises over T/16, stays high for T/8 and falls over T/16, so that it ends as T1 ends. The charge of DIS is counted at VDD, because the lower swing is made from the same 3.3 V supply. In the DIS study, which drove the return-to-zero inputs from behavioural sources and ran the cells before every one had F clamps, 1.2 V is the lowest of the swings studied (3.3, 2.5, 1.8, 1.5 and 1.2 V) at which every CBSPAL cell keeps its NED-ratio, delay and output rows at tt and ss and at 1.25, 12.5 and 125 MHz, and at 1.2 V with its M6 at 0.30 um it cuts E_dis to about a quarter of its value at 3.3 V with 0.50 um M6 ("Energy, balance and delay of the CBSPAL cells", section DIS). The energy benches now drive those inputs from a real cbspal_bufd of the previous stage, and with that drive every CBSPAL cell meets its NED-ratio and delay rows at 1.2 V at tt and ss and at all three frequencies (same document, Results). The benches, the Liberty files, the Verilog models and signoff's levels all take the swing from `DIS_SWING` in besize/template.py. The row template is described in "Row template" (doc/), and the energy benches with their results in "Energy, balance and delay of the CBSPAL cells" (doc/). Everything not built yet, and every figure not met yet, is listed in signoff/pending.
 
 ## Set-up
 

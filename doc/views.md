@@ -27,7 +27,7 @@ Leakage is given for every legal input vector with PC1 high and low, PC3 high an
 
 DIS pulses to the library's DIS swing of 1.2 V (`DIS_SWING` in besize/template.py), every other input to VDD. Each library states this with two `input_voltage` groups, cbspal_vdd (0 to VDD) on every input but DIS and cbspal_dis (0 to 1.2 V) on DIS, and signoff/cbspal.toml gives each CBSPAL cell `levels` with DIS = [0, 1.2], so that signoff's logic and arcs checks drive DIS as the benches do. The characterisation decks drive DIS to the same level, and its pin capacitance is the charge over 1.2 V. The Liberty groups and the first line of each Verilog model are written from `DIS_SWING`, and tests/test_views.py and tests/test_energy.py fail when the signoff levels or the energy decks part from it.
 
-The data pins carry `setup_rising` and `hold_falling` arcs. They are found by bisection (seven steps) with the power-clock waveforms of the Power clock rules and 10 fF per rail. A step is a violation when a rail is on the wrong side of VDD/2 in mid T3 or at the end of T3, or when the cycle costs more than twice the mean energy of the same cycle with the data in T1. Setup is searched half a ramp either side of PC1's 50 % point on its rise. Hold is searched from the start of T3 to half a ramp after PC1's 50 % point on its fall, because a rail that changes in T3 still meets the held outputs. The tables hold the last passing step, over PC1 slews of 1.2, 12 and 120 ns and data slews of 0.06 and 0.6 ns. A rise constraint of A is the pair's rise, which is the fall constraint of A_N.
+The data pins carry `setup_rising` and `hold_falling` arcs. They are found by bisection (seven steps) with the four-phase power clock of the README and 10 fF per rail. A step is a violation when a rail is on the wrong side of VDD/2 in mid T3 or at the end of T3, or when the cycle costs more than twice the mean energy of the same cycle with the data in T1. Setup is searched half a ramp either side of PC1's 50 % point on its rise. Hold is searched from the start of T3 to half a ramp after PC1's 50 % point on its fall, because a rail that changes in T3 still meets the held outputs. The tables hold the last passing step, over PC1 slews of 1.2, 12 and 120 ns and data slews of 0.06 and 0.6 ns. A rise constraint of A is the pair's rise, which is the fall constraint of A_N.
 
 The Verilog model evaluates on the rising edge of PC1 unless DIS is high, and clears both rails on the falling edge of PC1 and on the rising edge of DIS. Its specify delays and limits are the Liberty figures of the tt library at the 125 MHz point (PC1 slew 1.2 ns, 10 fF, data slew 0.06 ns), the worse of rise and fall for a limit.
 
