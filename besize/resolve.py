@@ -13,8 +13,7 @@ from pathlib import Path
 from . import charlib as C
 from . import energy
 from . import libparse
-from . import template as T
-from .cell import CellError, UsageError, bench_header, corners, frequency, ngspice
+from .cell import CellError, Corner, UsageError, bench_header, corners, frequency, ngspice
 
 LIBERTY = Path("lib/liberty")
 RUN_DIR = Path("build/run/resolve")
@@ -255,14 +254,15 @@ def resolve(setup, liberty, jobs=None, out=print):
 def signoff_setup(cell, period, pdk_root):
     """The corner, header and netlist that signoff hands a command bench."""
     try:
-        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+        corner = Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                        float(os.environ["SIGNOFF_TEMP"]))
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         run_dir = Path(os.environ["SIGNOFF_DIR"])
     except (KeyError, ValueError) as error:
         raise ResolveError(f"signoff's environment is incomplete: {error}") from error
-    lines = [f"* {cell} on the four-phase clock at {corner}", f".include {header.resolve()}",
+    lines = [f"* {cell} on the four-phase clock at {corner.name}", f".include {header.resolve()}",
              f".include {netlist.resolve()}"]
-    return Setup(cell, corner, vdd, min(T.DIS_SWING, vdd), period, lines, run_dir, pdk_root)
+    return Setup(cell, corner.name, corner.vdd, C.dis_level(corner), period, lines, run_dir, pdk_root)
 
 
 def own_setup(cell, corner_name, period, pdk_root):

@@ -168,3 +168,26 @@ def test_rails_read_in_t3_not_t1(tmp_path):
     # PC3 is high in T1 and low in T3, so rails that follow it read low in mid T3
     figures, _ = run_ideal(tmp_path, "PC3", "A", "A_N")
     assert figures["wrong"] == 2 and figures["high_share"] == pytest.approx(0, abs=1e-3)
+
+
+# SIGNOFF'S ENVIRONMENT
+
+SIGNOFF_ENV = {"SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "3.0", "SIGNOFF_TEMP": "125",
+               "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": "run"}
+
+
+def test_signoff_setup_takes_its_corner_and_files(monkeypatch):
+    for name, value in SIGNOFF_ENV.items():
+        monkeypatch.setenv(name, value)
+    setup = resolve.signoff_setup("cbspal_bufd", 8e-9, Path("/opt/pdk"))
+    assert (setup.corner, setup.vdd, setup.dis, setup.run_dir) == ("ss", 3.0, 1.2, Path("run"))
+    assert setup.header[1:] == [f".include {ROOT / 'header.spice'}", f".include {ROOT / 'cells.spice'}"]
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_VDD", "SIGNOFF_HEADER"])
+def test_signoff_setup_without_a_variable_fails(monkeypatch, missing):
+    for name, value in SIGNOFF_ENV.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(missing)
+    with pytest.raises(ResolveError, match=missing):
+        resolve.signoff_setup("cbspal_bufd", 8e-9, Path("/opt/pdk"))
